@@ -1,0 +1,31 @@
+* biquad small-signal response at code 16, every q code
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include dut.sp
+.param vdd=1.2 vagnd=0.6 iref=50n
+.options method=gear reltol=1e-4
+
+vsup vdd 0 {vdd}
+vin src 0 dc {vagnd} ac 1
+
+* samplers tracking
+vclk clk 0 {vdd}
+vclkb clkb 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 100 10 100k
+wrdata ac.txt v(lp) v(bp) v(hp) v(notch)
+foreach q 0 1 2 3
+  alterparam qcode=$q
+  reset
+  ac dec 100 10 100k
+  wrdata ac_q$q.txt v(bp)
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+* biquad with its reference, codes, input resistor and sampled outputs
+.include ../cells/biquad.sp
+.include sampler.sp
+
+.param code=16 qcode=1 tcode=20u
+.param f4bit={floor(code/16)}
+.param f3bit={floor(code/8)-2*floor(code/16)}
+.param f2bit={floor(code/4)-2*floor(code/8)}
+.param f1bit={floor(code/2)-2*floor(code/4)}
+.param f0bit={code-2*floor(code/2)}
+.param q1bit={floor(qcode/2)}
+.param q0bit={qcode-2*floor(qcode/2)}
+
+xdut vdd 0 agnd iref in lp bp hp notch f4 f3 f2 f1 f0 q1 q0 biquad
+
+* reference current and analog ground
+iref iref 0 {iref}
+rirefpar iref 0 1g
+vagnd agnds 0 {vagnd}
+ragnd agnds agnd 1k
+
+* input through 100 kohm
+rin src in 100k
+
+* codes, 1 ns edges after the supply is up, 1 kohm source
+vf4 f4s 0 dc {vdd*f4bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f4bit})
+vf3 f3s 0 dc {vdd*f3bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f3bit})
+vf2 f2s 0 dc {vdd*f2bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f2bit})
+vf1 f1s 0 dc {vdd*f1bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f1bit})
+vf0 f0s 0 dc {vdd*f0bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f0bit})
+vq1 q1s 0 dc {vdd*q1bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*q1bit})
+vq0 q0s 0 dc {vdd*q0bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*q0bit})
+rf4 f4s f4 1k
+rf3 f3s f3 1k
+rf2 f2s f2 1k
+rf1 f1s f1 1k
+rf0 f0s f0 1k
+rq1 q1s q1 1k
+rq0 q0s q0 1k
+
+* 2 pF samplers on every output
+xslp lp lphold clk clkb vdd 0 sampler
+xsbp bp bphold clk clkb vdd 0 sampler
+xshp hp hphold clk clkb vdd 0 sampler
+xsnotch notch notchhold clk clkb vdd 0 sampler

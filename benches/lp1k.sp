@@ -1,0 +1,27 @@
+* low-pass at 1 kHz with 50 mV peak, against its small-signal gain, code 16, q = 1
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include dut.sp
+.param vdd=1.2 vagnd=0.6 iref=50n
+.options method=gear reltol=1e-4
+
+vsup vdd 0 {vdd}
+vin src 0 dc {vagnd} ac 1 sin({vagnd} 50m 1k 0 0 0)
+
+* samplers tracking
+vclk clk 0 {vdd}
+vclkb clkb 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 3 990 1010
+wrdata ac1k.txt v(lp)
+tran 2u 14m 0 2u
+wrdata lp1k.txt v(lp)
+.endc
+.end

@@ -1,0 +1,25 @@
+* supply current from power-up, code 16, q = 1
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include dut.sp
+.param vdd=1.2 vagnd=0.6 iref=50n
+.options method=gear reltol=1e-4
+
+vsup vdd 0 pwl(0 0 10u {vdd})
+vin src 0 dc {vagnd}
+
+* samplers tracking
+vclk clk 0 pwl(0 0 10u {vdd})
+vclkb clkb 0 0
+
+.tran 2u 6m 0 10u
+.meas tran idd_avg avg i(vsup) from=5m to=6m
+.meas tran idd_ua param='-idd_avg*1e6'
+.control
+set num_threads=1
+run
+.endc
+.end

@@ -1,0 +1,39 @@
+* akerberg-mossberg biquad of three vdddas with gm load and notch sum
+.include bias.sp
+.include f0dac.sp
+.include qdac.sp
+.include qdec.sp
+.include vddda.sp
+.include vddda23.sp
+
+.subckt biquad vdd vss agnd iref in lp bp hp notch f4 f3 f2 f1 f0 q1 q0
+
+* bias and tuning
+xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd vss bias
+xf0dac f4 f3 f2 f1 f0 vbn vcn vdd vss itail2 itail3 itail4 iq f0dac
+xqdec q1 q0 t1 t2 t3 vdd vss qdec
+xqdac iq t1 t2 t3 vcn vdd vss itail1 qdac
+
+* integrators 1 and 2 with the bp and lp buffers
+xcore in x y z bp lp bp lp itail2 itail3 ib2 ib3 agnd vcn vcp vdd vss vddda23
+
+* damping into z, its copy into x, hp buffer
+xvddda1 agnd x z x agnd agnd hp hp itail1 ib1 vcn vcp vdd vss vddda
+
+* gm load at z, notch buffer z + y; the unused copy is dumped to vdd
+xvddda4 agnd z z vdd agnd y notch notch itail4 ib4 vcn vcp vdd vss vddda
+
+* integrating capacitors, 24 pF each, bottom plates to vss
+xc1 x vss cap_cmim w=126.5u l=126.5u
+xc2 y vss cap_cmim w=126.5u l=126.5u
+
+* phase margin of the ota4 follower loop at z
+xcz z vss cap_cmim w=18u l=18u ; 0.5 pF
+
+* estimated wire loads of the long nets
+cwx x vss 40f
+cwy y vss 40f
+cwz z vss 30f
+cwin in vss 20f
+cwagnd agnd vss 60f
+.ends biquad

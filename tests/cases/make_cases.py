@@ -1,0 +1,57 @@
+"""Writes the measurement test cases in this folder (run from anywhere)."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+here = Path(__file__).resolve().parent
+
+
+def biquad(freq, f0, q):
+    s = 2j * np.pi * freq / (2 * np.pi * f0)
+    denominator = s * s + s / q + 1
+    return {"lp": 1 / denominator, "bp": (s / q) / denominator * q, "hp": s * s / denominator,
+            "notch": (s * s + 1) / denominator}
+
+
+def write_ac(name, f0, q, points=60):
+    freq = np.logspace(1, 5, 4 * points + 1)
+    outputs = biquad(freq, f0, q)
+    header = ["frequency"] + [f"v({out})" for out in outputs for _ in (0, 1)]
+    rows = [" ".join(header)]
+    for index, f in enumerate(freq):
+        cells = [f"{f:.8e}"]
+        for response in outputs.values():
+            cells += [f"{response[index].real:.8e}", f"{response[index].imag:.8e}"]
+        rows.append(" ".join(cells))
+    (here / name).write_text("\n".join(rows) + "\n")
+
+
+def write_tran(name, columns, stop=20e-3, points=4001):
+    time = np.linspace(0, stop, points)
+    rows = [" ".join(["time", *columns])]
+    for t in time:
+        rows.append(" ".join([f"{t:.8e}"] + [f"{function(t):.8e}" for function in columns.values()]))
+    (here / name).write_text("\n".join(rows) + "\n")
+
+
+write_ac("biquad_1k_q1.txt", 1000, 1.0)
+write_ac("biquad_800_q2p5.txt", 800, 2.5)
+
+# low-pass passes 200 Hz with 5 kHz 30 dB down; high-pass the reverse, 26 dB down
+write_tran("tones.txt", {
+    "v(lp)": lambda t: 0.6 + 0.05 * math.sin(2 * math.pi * 200 * t) + 0.05 * 10 ** (-30 / 20) * math.sin(2 * math.pi * 5000 * t),
+    "v(hp)": lambda t: 0.6 + 0.05 * 10 ** (-26 / 20) * math.sin(2 * math.pi * 200 * t) + 0.05 * math.sin(2 * math.pi * 5000 * t),
+})
+
+# 1% third and 0.5% second harmonic on a 200 Hz tone
+write_tran("distorted.txt", {
+    "v(lp)": lambda t: 0.6 + 0.05 * (math.sin(2 * math.pi * 200 * t) + 0.01 * math.sin(2 * math.pi * 600 * t)
+                                     + 0.005 * math.cos(2 * math.pi * 400 * t)),
+})
+
+# a table cut off mid-row, and one with a token that is no number
+text = (here / "biquad_1k_q1.txt").read_text().splitlines()
+(here / "cut_ac.txt").write_text("\n".join(text[:40] + [text[40][:30]]) + "\n")
+(here / "garbled_ac.txt").write_text("\n".join(text[:40] + [text[40].replace("e", "x", 3)] + text[41:80]) + "\n")

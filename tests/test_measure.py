@@ -1,0 +1,172 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+cases = Path(__file__).resolve().parent / "cases"
+
+
+def response(name, output):
+    table = measure.read_table(cases / name)
+    return measure.column(table, "frequency"), measure.column(table, f"v({output})")
+
+
+# analytic biquad
+
+@pytest.mark.parametrize("name, f0, q", [("biquad_1k_q1.txt", 1000, 1.0), ("biquad_800_q2p5.txt", 800, 2.5)])
+def test_f0_and_q_recovered(name, f0, q):
+    found_f0, found_q = measure.f0_q(*response(name, "bp"))
+    assert found_f0 == pytest.approx(f0, rel=0.005)
+    assert found_q == pytest.approx(q, rel=0.01)
+
+
+def test_gains_of_each_output():
+    figures = measure.ac_figures(cases, "biquad_1k_q1.txt")
+    assert figures["lp_gain_100hz_db"] == pytest.approx(20 * math.log10(1 / abs(1 - 0.01 + 0.1j)), abs=0.01)
+    assert figures["lp_gain_1khz_db"] == pytest.approx(0.0, abs=0.02)
+    assert figures["bp_peak_over_q"] == pytest.approx(1.0, abs=0.01)
+    assert figures["notch_null_db"] < -30
+    assert abs(figures["notch_100hz_db"]) < 0.1
+    assert abs(figures["hp_gain_10khz_db"]) < 0.1
+
+
+def test_swapped_notch_sign_shows():
+    freq, notch = response("biquad_1k_q1.txt", "notch")
+    _, lp = response("biquad_1k_q1.txt", "lp")
+    wrong = notch - 2 * lp
+    assert measure.gain_db(freq, wrong, 1000) > 5
+
+
+def test_factor_two_in_q_shows():
+    _, q = measure.f0_q(*response("biquad_800_q2p5.txt", "bp"))
+    assert not 1.2 < q < 1.3
+
+
+def test_q_codes_ratio(tmp_path):
+    for code, k in enumerate((21, 15, 10, 6)):
+        shutil.copy(cases / ("biquad_1k_q1.txt" if k == 15 else "biquad_800_q2p5.txt"), tmp_path / f"ac_q{code}.txt")
+    figures = measure.q_codes(tmp_path)
+    assert figures["q_code1"] == pytest.approx(1.0, rel=0.01)
+    assert figures["q_ratio_err_pct"] > 50
+
+
+# picking a worst or a best, both orders
+
+@pytest.mark.parametrize("values", [[-3.0, 2.0], [2.0, -3.0]])
+def test_worst_by_magnitude(values):
+    assert measure.worst(values) == -3.0
+
+
+@pytest.mark.parametrize("pairs", [[(9, 1030.0), (10, 985.0)], [(10, 985.0), (9, 1030.0)]])
+def test_closest_code(pairs):
+    assert measure.closest(pairs, 1000) == (10, 985.0)
+
+
+@pytest.mark.parametrize("values", [[0.9, 1.0, 1.1], [1.1, 1.0, 0.9]])
+def test_spread(values):
+    assert measure.spread_pct(values, 1.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_selectivity_takes_the_worse_output(order):
+    outputs = [(1.0, 0.01), (1.0, 0.1)]
+    if order:
+        outputs.reverse()
+    assert measure.selectivity_db(*outputs) == pytest.approx(20.0)
+
+
+# transient
+
+def test_tones_and_selectivity():
+    table = measure.read_table(cases / "tones.txt")
+    time = measure.column(table, "time")
+    lp, hp = measure.column(table, "v(lp)"), measure.column(table, "v(hp)")
+    assert measure.tone(time, lp, 200, 0, 0.02) == pytest.approx(0.05, rel=0.01)
+    low = (measure.tone(time, lp, 200, 0, 0.02), measure.tone(time, lp, 5000, 0, 0.02))
+    high = (measure.tone(time, hp, 5000, 0, 0.02), measure.tone(time, hp, 200, 0, 0.02))
+    assert measure.selectivity_db(low, high) == pytest.approx(26.0, abs=0.3)
+
+
+def test_thd_known():
+    table = measure.read_table(cases / "distorted.txt")
+    thd = measure.thd_pct(measure.column(table, "time"), measure.column(table, "v(lp)"), 200, 0.0, 4)
+    assert thd == pytest.approx(100 * math.hypot(0.01, 0.005), rel=0.03)
+
+
+def test_thd_of_clean_tone_is_small():
+    time = np.linspace(0, 0.02, 4001)
+    value = 0.6 + 0.05 * np.sin(2 * np.pi * 200 * time)
+    assert measure.thd_pct(time, value, 200, 0.0, 4) < 0.01
+
+
+def test_window_of_partial_periods_fails():
+    table = measure.read_table(cases / "tones.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.tone(measure.column(table, "time"), measure.column(table, "v(lp)"), 200, 0, 0.0123)
+
+
+# inputs that must fail
+
+@pytest.mark.parametrize("name", ["cut_ac.txt", "garbled_ac.txt", "missing.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(cases / name)
+
+
+def test_missing_vector_fails():
+    table = measure.read_table(cases / "tones.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.column(table, "v(bp)")
+
+
+def test_peak_at_sweep_end_fails():
+    freq, lp = response("biquad_1k_q1.txt", "lp")
+    with pytest.raises(measure.MeasureError):
+        measure.f0_q(freq, lp)
+
+
+def test_command_fails_on_garbled_input(tmp_path, capsys):
+    shutil.copy(cases / "garbled_ac.txt", tmp_path / "ac.txt")
+    assert measure.main(["ac", str(tmp_path)]) == 1
+    assert "Error" in capsys.readouterr().out
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    shutil.copy(cases / "biquad_1k_q1.txt", tmp_path / "ac.txt")
+    assert measure.main(["ac", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "f0_hz = " in out and "q = " in out
+
+
+# settling
+
+def settling_case(delay):
+    time = np.linspace(0, 10e-3, 2001)
+    value = 0.6 - 0.6 * np.exp(-np.maximum(time - delay, 0) / 0.5e-3) * (time >= 0)
+    return time, value
+
+
+def test_settle_time_known():
+    time, value = settling_case(0.0)
+    # 0.6 exp(-t / tau) = 30 mV at t = tau ln 20
+    assert measure.settle_time(time, value, 0.030) == pytest.approx(0.5e-3 * math.log(20), rel=0.02)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_output_sets_settling(order):
+    times = [measure.settle_time(*settling_case(delay), 0.030) for delay in (0.0, 2e-3)]
+    if order:
+        times.reverse()
+    assert measure.worst(times) == pytest.approx(2e-3 + 0.5e-3 * math.log(20), rel=0.02)
+
+
+def test_unsettled_run_fails():
+    time = np.linspace(0, 10e-3, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, 0.6 + 0.1 * np.sin(2 * np.pi * 1000 * time), 0.030)

@@ -1,0 +1,75 @@
+"""Writes cells/vddda23.sp, VDDDA2 and VDDDA3 as one flat leaf, from cells/ota.sp and cells/dda.sp."""
+
+import re
+import sys
+from pathlib import Path
+
+cells = Path(__file__).resolve().parents[1] / "cells"
+
+PORTS = "in x y zc2 bp lp fb2 fb3 itail2 itail3 ibias2 ibias3 agnd vcn vcp vdd vss"
+
+# (cell, prefix, port map, drop the copy output)
+PARTS = [
+    ("ota", "ota2", {"inp": "in", "inn": "y", "z": "x", "zc": "zc2", "itail": "itail2"}, False),
+    ("dda", "dda2", {"z": "x", "n": "agnd", "p": "agnd", "w": "bp", "fb": "fb2", "ibias": "ibias2"}, False),
+    ("ota", "ota3", {"inp": "x", "inn": "agnd", "z": "y", "itail": "itail3"}, True),
+    ("dda", "dda3", {"z": "y", "n": "agnd", "p": "agnd", "w": "lp", "fb": "fb3", "ibias": "ibias3"}, False),
+]
+SHARED = {"vcn", "vcp", "vdd", "vss"}
+NODES = {"x": None, "c": 2, "r": 2, "l": 2}
+
+
+def subcircuit(name):
+    text = (cells / f"{name}.sp").read_text().replace("\n+", " ")
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not match:
+        sys.exit(f"no subcircuit {name} in cells/{name}.sp")
+    return match[1].split(), [line for line in match[2].split("\n") if line.strip() and not line.startswith("*")]
+
+
+def node_count(words):
+    kind = words[0][0].lower()
+    if kind == "x":
+        plain = [word for word in words if "=" not in word]
+        return len(plain) - 2
+    if kind in NODES:
+        return NODES[kind]
+    sys.exit(f"element {words[0]} is of a kind that this script does not flatten")
+
+
+def flatten(cell, prefix, mapping, drop_copy):
+    ports, lines = subcircuit(cell)
+    unused = [port for port in ports if port not in mapping and port not in SHARED]
+    out = []
+    for line in lines:
+        body, _, comment = line.partition(" ;")
+        words = body.split()
+        if drop_copy and words[0].lower().startswith("xcopy"):
+            continue
+        count = node_count(words)
+        nodes = []
+        for node in words[1 : 1 + count]:
+            if node in SHARED or node == "0":
+                nodes.append(node)
+            elif node in mapping:
+                nodes.append(mapping[node])
+            elif node in unused:
+                sys.exit(f"{cell} port {node} is still used by {words[0]} although its output is dropped")
+            else:
+                nodes.append(f"{prefix}_{node}")
+        text = " ".join([f"{words[0][0]}{prefix}_{words[0][1:]}", *nodes, *words[1 + count :]])
+        out.append(text + (f" ;{comment}" if comment else ""))
+    return out
+
+
+def main():
+    lines = ["* vddda2 and vddda3 as one leaf, flattened by tools/make_vddda23.py from ota.sp and dda.sp; edit those", "",
+             f".subckt vddda23 {PORTS}"]
+    for cell, prefix, mapping, drop_copy in PARTS:
+        lines += ["", f"* {prefix}", *flatten(cell, prefix, mapping, drop_copy)]
+    lines.append(".ends vddda23")
+    (cells / "vddda23.sp").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,299 @@
+"""Filter measurements from ngspice wrdata tables: f0, Q, gain, THD and selectivity."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A name given twice in a row is a complex vector (real, imaginary).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few rows")
+    header, rows = lines[0], lines[1:]
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: ragged rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+
+    columns = {header[0]: data[:, 0]}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    scale = columns[header[0]]
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: {header[0]} does not rise")
+    return columns
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"no vector {name}")
+
+
+# frequency response
+
+def _db(response):
+    # an exact null reads as -300 dB
+    return 20 * np.log10(np.maximum(np.abs(response), 1e-15))
+
+
+def gain_db(freq, response, at):
+    """Gain in dB at one frequency, interpolated in log frequency."""
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at} Hz is outside the sweep")
+    return float(np.interp(math.log10(at), np.log10(freq), _db(response)))
+
+
+def _crossing(logf, level, start, step):
+    """Log frequency where level first crosses zero walking from start by step."""
+    index = start
+    while 0 <= index + step < len(level):
+        if level[index] >= 0 > level[index + step]:
+            a, b = level[index], level[index + step]
+            return logf[index] + (logf[index + step] - logf[index]) * a / (a - b)
+        index += step
+    return None
+
+
+def peak(freq, response):
+    """Peak frequency and peak gain (linear) of a band-pass response."""
+    logf, level = np.log10(freq), _db(response)
+    top = int(np.argmax(level))
+    if top == 0 or top == len(freq) - 1:
+        raise MeasureError("the peak lies at an end of the sweep")
+    # parabola through the three points around the maximum
+    y0, y1, y2 = level[top - 1 : top + 2]
+    x0, x1, x2 = logf[top - 1 : top + 2]
+    denominator = y0 - 2 * y1 + y2
+    shift = 0.5 * (y0 - y2) / denominator if denominator != 0 else 0.0
+    step = (x2 - x0) / 2
+    peak_db = y1 - 0.25 * (y0 - y2) * shift
+    return 10 ** (x1 + shift * step), 10 ** (peak_db / 20)
+
+
+def f0_q(freq, response):
+    """f0 and Q of a band-pass response: the peak and the -3 dB bandwidth."""
+    f0, top = peak(freq, response)
+    logf = np.log10(freq)
+    level = _db(response) - 20 * math.log10(top) + 10 * math.log10(2)
+    centre = int(np.argmax(level))
+    low = _crossing(logf, level, centre, -1)
+    high = _crossing(logf, level, centre, 1)
+    if low is None or high is None:
+        raise MeasureError("a -3 dB point lies outside the sweep")
+    return f0, f0 / (10**high - 10**low)
+
+
+def spread_pct(values, reference):
+    """(max - min) / reference in percent."""
+    values = list(values)
+    if not values or not all(map(math.isfinite, values)) or reference == 0:
+        raise MeasureError("no values to spread")
+    return 100 * (max(values) - min(values)) / abs(reference)
+
+
+def closest(candidates, target):
+    """The (key, value) pair whose value lies closest to target."""
+    candidates = list(candidates)
+    if not candidates:
+        raise MeasureError("no candidates")
+    return min(candidates, key=lambda pair: (abs(pair[1] - target), pair[0]))
+
+
+def worst(values, key=abs):
+    """The value with the largest key."""
+    values = list(values)
+    if not values or not all(map(math.isfinite, values)):
+        raise MeasureError("no values")
+    return max(values, key=key)
+
+
+# transient
+
+def resample(time, value, start, stop, points):
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError("the window lies outside the run")
+    grid = np.linspace(start, stop, points, endpoint=False)
+    return grid, np.interp(grid, time, value)
+
+
+def tone(time, value, freq, start, stop, points=4096):
+    """Amplitude of one tone over a window that holds whole periods of it."""
+    periods = (stop - start) * freq
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"the window is not a whole number of {freq} Hz periods")
+    grid, samples = resample(time, value, start, stop, points)
+    phase = 2j * math.pi * freq * grid
+    return float(2 * abs(np.mean((samples - samples.mean()) * np.exp(-phase))))
+
+
+def thd_pct(time, value, freq, start, periods, harmonics=9, per_period=256):
+    """Total harmonic distortion over whole periods, harmonics 2 to harmonics + 1."""
+    stop = start + periods / freq
+    _, samples = resample(time, value, start, stop, periods * per_period)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) / len(samples)
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    rest = [spectrum[periods * n] for n in range(2, harmonics + 2) if periods * n < len(spectrum)]
+    return 100 * math.sqrt(sum(h * h for h in rest)) / fundamental
+
+
+def selectivity_db(low_pass, high_pass):
+    """Worst of the two outputs' pass-over-stop ratios, each given as (pass, stop) amplitudes."""
+    ratios = []
+    for passed, stopped in (low_pass, high_pass):
+        if passed <= 0 or stopped <= 0:
+            raise MeasureError("a tone amplitude is not positive")
+        ratios.append(20 * math.log10(passed / stopped))
+    return min(ratios)
+
+
+def settle_time(time, signal, tolerance, relative=False, tail=0.05):
+    """Last time the signal lies outside tolerance of its final value (mean of the last tail of the run)."""
+    final_window = time >= time[-1] - tail * (time[-1] - time[0])
+    final = float(np.mean(signal[final_window]))
+    band = tolerance * abs(final) if relative else tolerance
+    if band <= 0:
+        raise MeasureError("no settling band")
+    outside = np.nonzero(np.abs(signal - final) > band)[0]
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise MeasureError("still outside the band at the end of the run")
+    return float(time[outside[-1] + 1]) if len(outside) else float(time[0])
+
+
+# bench post scripts
+
+def _figures(values):
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def ac_figures(folder, table="ac.txt"):
+    data = read_table(Path(folder) / table)
+    freq = column(data, "frequency")
+    f0, q = f0_q(freq, column(data, "v(bp)"))
+    _, bp_peak = peak(freq, column(data, "v(bp)"))
+    notch = column(data, "v(notch)")
+    return {
+        "f0_hz": f0,
+        "q": q,
+        "lp_gain_100hz_db": gain_db(freq, column(data, "v(lp)"), 100),
+        "lp_gain_1khz_db": gain_db(freq, column(data, "v(lp)"), 1000),
+        "bp_peak_over_q": bp_peak / q,
+        "hp_gain_10khz_db": gain_db(freq, column(data, "v(hp)"), 10e3),
+        "notch_null_db": gain_db(freq, notch, f0),
+        "notch_100hz_db": gain_db(freq, notch, 100),
+        "notch_10khz_db": gain_db(freq, notch, 10e3),
+    }
+
+
+def q_codes(folder, ratios=(21, 15, 10, 6)):
+    """Q at every Q code, and the worst error of Q / Q(q = 1) against 15 / k."""
+    values, settings = {}, []
+    for code, k in enumerate(ratios):
+        data = read_table(Path(folder) / f"ac_q{code}.txt")
+        _, q = f0_q(column(data, "frequency"), column(data, "v(bp)"))
+        settings.append((k, q))
+        values[f"q_code{code}"] = q
+    reference = dict(settings)[15]
+    errors = [100 * ((q / reference) / (15 / k) - 1) for k, q in settings]
+    values["q_ratio_err_pct"] = abs(worst(errors))
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["ac", "qcodes", "trim", "qsweep", "thd", "func", "startup", "lp1k"])
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--freq", type=float, default=200.0)
+    parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--periods", type=int, default=4)
+    parser.add_argument("--amplitude", type=float, default=0.05)
+    parser.add_argument("--codes", type=int, default=32)
+    parser.add_argument("--target", type=float, default=1000.0)
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder
+    try:
+        if arguments.kind == "ac":
+            _figures(ac_figures(folder))
+        elif arguments.kind == "qcodes":
+            _figures(q_codes(folder))
+        elif arguments.kind in ("trim", "qsweep"):
+            found = []
+            for code in range(arguments.codes):
+                data = read_table(folder / f"code{code}.txt")
+                found.append((code, *f0_q(column(data, "frequency"), column(data, "v(bp)"))))
+            if arguments.kind == "trim":
+                code, f0 = closest([(code, f0) for code, f0, _ in found], arguments.target)
+                _figures({"f0_hz": f0, "code": code})
+            else:
+                reference = dict((code, q) for code, _, q in found)[16]
+                _figures({"q_change_pct": spread_pct([q for _, _, q in found], reference),
+                          "q_min": min(q for _, _, q in found), "q_max": max(q for _, _, q in found)})
+        elif arguments.kind == "thd":
+            data = read_table(folder / "thd.txt")
+            time = column(data, "time")
+            _figures({"thd_pct": thd_pct(time, column(data, "v(lp)"), arguments.freq, arguments.start, arguments.periods)})
+        elif arguments.kind == "func":
+            data = read_table(folder / "func.txt")
+            time = column(data, "time")
+            start, stop = arguments.start, arguments.start + arguments.periods / arguments.freq
+            amplitude = {(out, f): tone(time, column(data, f"v({out})"), f, start, stop)
+                         for out in ("lp", "hp") for f in (200.0, 5000.0)}
+            low_pass = (amplitude["lp", 200.0], amplitude["lp", 5000.0])
+            high_pass = (amplitude["hp", 5000.0], amplitude["hp", 200.0])
+            _figures({"sel_db": selectivity_db(low_pass, high_pass),
+                      "lp_sel_db": 20 * math.log10(low_pass[0] / low_pass[1]),
+                      "hp_sel_db": 20 * math.log10(high_pass[0] / high_pass[1])})
+        elif arguments.kind == "lp1k":
+            small = read_table(folder / "ac1k.txt")
+            small_db = gain_db(column(small, "frequency"), column(small, "v(lp)"), arguments.freq)
+            data = read_table(folder / "lp1k.txt")
+            time, lp = column(data, "time"), column(data, "v(lp)")
+            stop = arguments.start + arguments.periods / arguments.freq
+            large_db = 20 * math.log10(tone(time, lp, arguments.freq, arguments.start, stop) / arguments.amplitude)
+            _figures({"compression_db": small_db - large_db,
+                      "thd_pct": thd_pct(time, lp, arguments.freq, arguments.start, arguments.periods)})
+        elif arguments.kind == "startup":
+            data = read_table(folder / "startup.txt")
+            time = column(data, "time")
+            times = [settle_time(time, column(data, f"v({out})"), 0.030) for out in ("lp", "bp", "hp", "notch")]
+            times.append(settle_time(time, column(data, "idd"), 0.05, relative=True))
+            _figures({"settle_ms": 1e3 * worst(times), "idd_final_ua": 1e6 * float(column(data, "idd")[-1])})
+    except MeasureError as error:
+        print(f"Error: measure failed: {error}", file=sys.stdout)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
