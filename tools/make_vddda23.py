@@ -42,7 +42,7 @@ def flatten(cell, prefix, mapping, drop_copy):
     unused = [port for port in ports if port not in mapping and port not in SHARED]
     out = []
     for line in lines:
-        body, _, comment = line.partition(" ;")
+        body, mark, comment = re.split(r"\s([;$])\s?", line + " ", maxsplit=1) if re.search(r"\s[;$]", line) else (line, "", "")
         words = body.split()
         if drop_copy and words[0].lower().startswith("xcopy"):
             continue
@@ -58,7 +58,7 @@ def flatten(cell, prefix, mapping, drop_copy):
             else:
                 nodes.append(f"{prefix}_{node}")
         text = " ".join([f"{words[0][0]}{prefix}_{words[0][1:]}", *nodes, *words[1 + count :]])
-        out.append(text + (f" ;{comment}" if comment else ""))
+        out.append(text + (f" {mark} {comment.strip()}" if comment.strip() else ""))
     return out
 
 
