@@ -25,7 +25,8 @@ foreach q 0 1 2 3
   alterparam qcode=$q
   reset
   ac dec 100 10 100k
-  wrdata ac_q$q.txt v(bp)
+  set file = ac_q{$q}.txt
+  wrdata $file v(bp)
 end
 .endc
 .end

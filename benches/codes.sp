@@ -24,7 +24,9 @@ while code < 32
   alterparam code = $&code
   reset
   ac dec 100 100 10k
-  wrdata code$&code.txt v(bp)
+  set number = $&code
+  set file = code{$number}.txt
+  wrdata $file v(bp)
   let code = code + 1
 end
 .endc
