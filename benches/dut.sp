@@ -13,6 +13,10 @@
 
 xdut vdd 0 agnd iref in lp bp hp notch f4 f3 f2 f1 f0 q1 q0 biquad
 
+* the operating point can miss the bias without a guess; start-up itself is the startup bench's
+.nodeset v(xdut.vbn)=0.5 v(xdut.vcn)=0.39 v(xdut.vcp)=0.65
+.nodeset v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.z)=0.6 v(lp)=0.6 v(bp)=0.6 v(hp)=0.6 v(notch)=0.6
+
 * reference current and analog ground
 iref iref 0 {iref}
 rirefpar iref 0 1g
