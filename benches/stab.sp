@@ -23,6 +23,10 @@ xqdac iq vdd vdd 0 vcn vdd 0 itail1 qdac
 * every loop is held closed at dc by a 1 GH choke and driven through 1 F
 vinj inj 0 dc 0 ac 1
 
+* the operating point can miss the bias without a guess
+.nodeset v(vbn)=0.5 v(vcn)=0.39 v(vcp)=0.65 v(x)=0.6 v(y)=0.6 v(z)=0.6
+.nodeset v(h1)=0.6 v(h2)=0.6 v(h3)=0.6 v(h4)=0.6
+
 * the four buffers, inputs at agnd, each into its sampler
 xdda1 agnd agnd agnd w1 fb1 ib1 vcn vcp vdd 0 dda
 xdda2 agnd agnd agnd w2 fb2 ib2 vcn vcp vdd 0 dda

@@ -15,11 +15,11 @@ vin src 0 dc {vagnd}
 vclk clk 0 pwl(0 0 10u {vdd})
 vclkb clkb 0 0
 
-.tran 2u 6m 0 10u
-.meas tran idd_avg avg i(vsup) from=5m to=6m
-.meas tran idd_ua param='-idd_avg*1e6'
 .control
 set num_threads=1
-run
+tran 2u 6m 0 2u
+meas tran idd_avg avg i(vsup) from=5m to=6m
+let idd_ua = -idd_avg * 1e6
+echo "idd_ua = $&idd_ua"
 .endc
 .end
