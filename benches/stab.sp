@@ -25,7 +25,6 @@ vinj inj 0 dc 0 ac 1
 
 * the operating point can miss the bias without a guess
 .nodeset v(vbn)=0.5 v(vcn)=0.39 v(vcp)=0.65 v(x)=0.6 v(y)=0.6 v(z)=0.6
-.nodeset v(h1)=0.6 v(h2)=0.6 v(h3)=0.6 v(h4)=0.6
 
 * the four buffers, inputs at agnd, each into its sampler
 xdda1 agnd agnd agnd w1 fb1 ib1 vcn vcp vdd 0 dda
@@ -44,6 +43,12 @@ xs1 w1 h1 clk clkb vdd 0 sampler
 xs2 w2 h2 clk clkb vdd 0 sampler
 xs3 w3 h3 clk clkb vdd 0 sampler
 xs4 w4 h4 clk clkb vdd 0 sampler
+
+* with the switches open the held nodes float; 1 gohm gives them a dc level
+rh1 h1 agnd 1g
+rh2 h2 agnd 1g
+rh3 h3 agnd 1g
+rh4 h4 agnd 1g
 
 * node z as in the biquad, ota4 opened at its inverting input
 vx x 0 {vagnd}
