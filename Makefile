@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells cases main test signoff check clean
+.PHONY: all cells cases main generated test signoff check clean
 
 all: cells
 
@@ -17,7 +17,10 @@ cases:
 main: cells
 	signoff sim signoff/biquad.toml func --corner tt
 
-test:
+generated:
+	$(PYTHON) tools/make_vddda23.py --check
+
+test: generated
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells

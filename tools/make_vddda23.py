@@ -68,7 +68,14 @@ def main():
     for cell, prefix, mapping, drop_copy in PARTS:
         lines += ["", f"* {prefix}", *flatten(cell, prefix, mapping, drop_copy)]
     lines.append(".ends vddda23")
-    (cells / "vddda23.sp").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    target = cells / "vddda23.sp"
+    if "--check" in sys.argv[1:]:
+        if not target.exists() or target.read_text() != text:
+            sys.exit("cells/vddda23.sp is not what tools/make_vddda23.py writes from ota.sp and dda.sp; run it")
+        print("cells/vddda23.sp matches ota.sp and dda.sp")
+        return
+    target.write_text(text)
 
 
 if __name__ == "__main__":
