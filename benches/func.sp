@@ -23,7 +23,7 @@ rclkb clkbs clkb 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2u 20m 0 2u
+tran 2u 20m 0 2u uic
 wrdata func.txt v(lp) v(hp)
 .endc
 .end

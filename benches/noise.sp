@@ -17,33 +17,17 @@ vclkb clkb 0 0
 
 .control
 set num_threads=1
-noise v(lp) vin dec 50 100 10k
-let lp_uvrms = onoise_total * 1e6
-print lp_uvrms
-reset
-noise v(bp) vin dec 50 100 10k
-let bp_uvrms = onoise_total * 1e6
-print bp_uvrms
-reset
-noise v(hp) vin dec 50 100 10k
-let hp_uvrms = onoise_total * 1e6
-print hp_uvrms
-reset
-noise v(notch) vin dec 50 100 10k
-let notch_uvrms = onoise_total * 1e6
-print notch_uvrms
+let out = 0
+foreach node lp bp hp notch
+  noise v($node) vin dec 50 100 10k
+  let total = onoise_total * 1e6
+  set {$node}_uvrms = $&total
+  echo "{$node}_uvrms = $&total"
+  let out = max(out, total)
+  reset
+end
 
 * worst of the four outputs
-let out_uvrms = noise2.lp_uvrms
-if noise4.bp_uvrms > out_uvrms
-  let out_uvrms = noise4.bp_uvrms
-end
-if noise6.hp_uvrms > out_uvrms
-  let out_uvrms = noise6.hp_uvrms
-end
-if notch_uvrms > out_uvrms
-  let out_uvrms = notch_uvrms
-end
-print out_uvrms
+echo "out_uvrms = $&out"
 .endc
 .end

@@ -19,7 +19,7 @@ vclkb clkb 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2u 10m 0 2u
+tran 2u 10m 0 2u uic
 let idd = -i(vsup)
 wrdata startup.txt v(lp) v(bp) v(hp) v(notch) idd
 .endc

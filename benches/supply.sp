@@ -17,7 +17,7 @@ vclkb clkb 0 0
 
 .control
 set num_threads=1
-tran 2u 6m 0 2u
+tran 2u 6m 0 2u uic
 meas tran idd_avg avg i(vsup) from=5m to=6m
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"

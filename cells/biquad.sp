@@ -36,4 +36,5 @@ cwy y vss 40f
 cwz z vss 30f
 cwin in vss 20f
 cwagnd agnd vss 60f
+cwiref iref vss 100f
 .ends biquad

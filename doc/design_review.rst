@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first transistor cut. Each fault below was shown
+with numbers for the plan. The table gives the failing case, its severity, the fix that the design
+carries, and the row, bench or run that covers it. Figures are from the schematic at the typical
+corner, from the runs named in the table of results.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - critical
+     - A free-running 50 MHz logic clock on eight flops draws 8.5 to 14.9 uA, against 3.3 uA for
+       the whole section, and a 25 ms whole-circuit transient would need over 12 M time points.
+     - No free-running clock in the IP. The registers are written by the wr strobe, and 20 ns is a
+       timing constraint only.
+     - supply_tt and main_tt, with the logic's netlist once the control logic exists. Until then
+       the decode is qdec (kit cells) and the item stays on the pending list.
+   * - 2
+     - major
+     - A bare tanh pair behind a 4x current divider loses 1% of gm at 11.5 mV. OTA2 sees 1.41 times
+       the input at f0, so LP at 1 kHz comes out 2.4 dB low with 1.8% THD, which the 200 Hz THD
+       row never sees.
+     - OTA gm reduced 4x by source degeneration that scales with the tail current. The ota bench
+       prints the input range within 1% of linear (86 mV).
+     - Own rows lp_gain_1khz_large and thd_lp_1khz (bench lp1k, 50 mV at 1 kHz).
+   * - 3
+     - major
+     - Mirror 1/f noise of the degenerated OTAs refers to the input 16x in power, and OTA3's
+       current reaches LP with twice the white-noise bandwidth.
+     - Budget OTA1 = OTA2 = 60 uV, OTA3 = 85 uV, DDA3 40 uV plus mirror 1/f. Mirror area chosen
+       against the 150 kHz pole floor (195 kHz in the ota bench).
+     - noise_tt and noise_stretch. The share of each block is not printed yet (pending).
+   * - 4
+     - major
+     - With gm ro = 40, LP at 100 Hz is 0.23 dB low and Q comes out 0.93.
+     - Cascoded outputs on a low-voltage cascode bias, gm ro >= 100 at z and at the copy.
+     - lp_gain_100hz, q_nominal, own row ota_gmro (bench ota).
+   * - 5
+     - major
+     - A DDA whose two pairs both carry the output swing has 12% error at 150 mV.
+     - Buffers wired with the pairs (z, fb) and (p, n), so each pair sees only the error. Folded
+       cascode, 74 dB open-loop gain.
+     - Own row dda_error (bench dda, +-150 mV on z and on p).
+   * - 6
+     - major
+     - The DDA's loop is inside the cell, so no bench can open it. OTA4 as a follower into 100 to
+       200 fF at Z has 9 to 31 degrees of margin.
+     - The dda has an fb port, tied to w at each instance. Z carries 0.5 pF of cmim.
+     - stability (bench stab): the four DDA loops and the OTA4 loop at Z.
+   * - 7
+     - major
+     - A Q DAC of 2.67 nA units at 70 C sits at 1.25 UT on its diode, and Q drops to 0.71 at fast.
+     - Every current-carrying device carries at least 50 times its own leakage at fast, and every
+       nA diode keeps VDS >= 4.6 UT. The Q DAC works at 4x the tail current.
+     - q_nominal at fast, own rows qdac_ratio and qdac_diode_vds (bench qdac).
+   * - 8
+     - major
+     - rhigh spans 0.68x to 1.33x over the corners, and a cascoded 20 nA tail at slow loses its
+       headroom with the THD input.
+     - Pair tails are single long-L devices. Cascodes only on nodes >= 0.45 V at slow. Rx sets the
+       cascode level about 200 mV above VGS at tt.
+     - Own row bias_rx_span (bench bias at Rx 0.68x and 1.33x).
+   * - 9
+     - minor
+     - The 1.9 uA supply budget left out the DAC dump, the fold legs, the copy legs and the
+       reference.
+     - Budget 2.4 uA with every branch listed.
+     - supply_tt (2.28 uA at tt). The per-branch print of the supply bench is not built yet
+       (pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - major
+     - With the sampler switch open, a buffer budgeted at 70 degrees into 2.3 pF drives only the
+       0.3 pF of wire. Its crossover moves up 4.2 times and the margin falls to about 33 degrees,
+       while a bench with the switch closed passes.
+     - The stab bench runs each buffer with its sampler's switch closed and open and reports the
+       worse. The dda carries a permanent 0.5 pF cmim at w.
+     - stability, with pm_closed_deg and pm_open_deg printed beside pm_deg (89.4 and 87.4 degrees
+       at tt).
+   * - 11
+     - major
+     - HP and NOTCH pass the noise of OTA2, OTA1 and OTA4 almost flat to 10 kHz, about 314 uVrms by
+       the plan's own budget, while the noise row reads LP alone.
+     - The noise bench integrates all four outputs.
+     - Own row noise_all_outputs (worst of the four, 205 uVrms at HP at tt).
+   * - 12
+     - major
+     - A code chosen once at 27 C does not hold f0. IREF is fixed and the pairs are in weak
+       inversion, so f0 follows 1/UT, about -13% at 70 C and +10% at 0 C, and the trim bench hides
+       it by searching again at each corner.
+     - The fixed-code drift is simulated at 0 and 70 C and printed. The datasheet must say that the
+       code is chosen again when the temperature changes, with a code-against-temperature table.
+     - Stretch row f0_fixed_code_drift (1078 Hz at 0 C, 870 Hz at 70 C, unmet). The datasheet is
+       not built yet (pending).
+   * - 13
+     - major
+     - Swapping p and n at DDA4 gives HP - LP at NOTCH, +6 dB at f0, and no row reads NOTCH.
+     - AC rows on NOTCH and BP at every corner.
+     - Own rows notch_null, notch_pass_low, notch_pass_high and bp_peak (bench ac).
+   * - 14
+     - major
+     - Swapping t1 and t3 at the Q DAC, or a t3 branch that never turns on, leaves Q = 1 within its
+       limits, and only that setting is simulated.
+     - The ac bench sweeps all four q codes.
+     - Own row q_ratios (each Q against the Q = 1 setting, 21:15:10:6 within 5%).

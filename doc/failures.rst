@@ -1,0 +1,51 @@
+Design failures
+===============
+
+Each failure met while bringing up the circuit, with its cause and its fix.
+
+Operating point lost in one mismatch sample
+-------------------------------------------
+
+In sample 6 of the ac bench the operating point failed in both gmin stepping modes, and ngspice
+fell back on a transient operating point that ended with the DAC unit bias at 0.16 V and every tail
+off. The filter then had no gain and the post script stopped at a peak on the edge of the sweep.
+The cause is the number of high-impedance nA nodes, which the solver can't settle from zero. The
+benches now give nodesets for vbn, vcn, vcp and the signal nodes. Start-up from a supply ramp is
+judged by the startup bench alone, which uses no nodeset.
+
+Time step too small during the supply ramp
+------------------------------------------
+
+The supply and startup transients stopped near 90 us with the time step collapsing at the reference
+pin, and the func bench did the same near 49 us at the fast corner. Three changes were made. The
+reference is sunk by an HV NMOS mirror in the benches, so the pin can't be pulled far below ground
+while the supply is low. The largest time step is 2 us instead of 10 us, which cured the stops at
+tt. The pin carries a 100 fF estimated wire load in the top cell, which cured the stop at fast. The
+mechanism behind the last stop was not isolated.
+
+The power-up benches also started from an operating point with the supply at 0 V, which ngspice
+reached only by its transient fallback. They now start with every node at 0 V (uic), which is the
+state of a power-up.
+
+Held nodes floating with the sampler switch open
+------------------------------------------------
+
+The stab bench's second pass, with every sampler switch open, found no operating point and measured
+nothing. The 2 pF hold capacitors then hang on off switches alone. A 1 Gohm resistor from each held
+node to AGND gives it a DC level; at the loop's crossover it is far above the impedance of the
+capacitor.
+
+Noise run of the dda bench with its loop opened
+-----------------------------------------------
+
+The dda bench's noise analysis failed to converge while the 1 GH choke that opens the loop for the
+gain runs was still in place. The bench now holds a second buffer with fb tied to w for the noise
+run. Its first noise figure read as 6.7 mV because the integrated noise was squared again. ngspice
+gives onoise_total in volts rms.
+
+Flattened core with mangled parameters
+--------------------------------------
+
+The first vddda23 written by the flattening script carried prefixed parameter names, because the
+script split comments at ';' while the cells use '$'. The script now takes either mark, and the
+tests compare the committed cell with a fresh one.
