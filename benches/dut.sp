@@ -2,7 +2,7 @@
 .include ../cells/biquad.sp
 .include sampler.sp
 
-.param code=16 qcode=1 tcode=20u
+.param code=16 qcode=1 tcode=20u preset=0
 .param f4bit={floor(code/16)}
 .param f3bit={floor(code/8)-2*floor(code/16)}
 .param f2bit={floor(code/4)-2*floor(code/8)}
@@ -27,14 +27,14 @@ ragnd agnds agnd 1k
 * input through 100 kohm
 rin src in 100k
 
-* codes, 1 ns edges after the supply is up, 1 kohm source
-vf4 f4s 0 dc {vdd*f4bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f4bit})
-vf3 f3s 0 dc {vdd*f3bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f3bit})
-vf2 f2s 0 dc {vdd*f2bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f2bit})
-vf1 f1s 0 dc {vdd*f1bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f1bit})
-vf0 f0s 0 dc {vdd*f0bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*f0bit})
-vq1 q1s 0 dc {vdd*q1bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*q1bit})
-vq0 q0s 0 dc {vdd*q0bit} pwl(0 0 {tcode} 0 {tcode+1n} {vdd*q0bit})
+* codes, 1 ns edges after the supply is up, 1 kohm source; preset = 1 holds them from the start
+vf4 f4s 0 dc {vdd*f4bit} pwl(0 {vdd*f4bit*preset} {tcode} {vdd*f4bit*preset} {tcode+1n} {vdd*f4bit})
+vf3 f3s 0 dc {vdd*f3bit} pwl(0 {vdd*f3bit*preset} {tcode} {vdd*f3bit*preset} {tcode+1n} {vdd*f3bit})
+vf2 f2s 0 dc {vdd*f2bit} pwl(0 {vdd*f2bit*preset} {tcode} {vdd*f2bit*preset} {tcode+1n} {vdd*f2bit})
+vf1 f1s 0 dc {vdd*f1bit} pwl(0 {vdd*f1bit*preset} {tcode} {vdd*f1bit*preset} {tcode+1n} {vdd*f1bit})
+vf0 f0s 0 dc {vdd*f0bit} pwl(0 {vdd*f0bit*preset} {tcode} {vdd*f0bit*preset} {tcode+1n} {vdd*f0bit})
+vq1 q1s 0 dc {vdd*q1bit} pwl(0 {vdd*q1bit*preset} {tcode} {vdd*q1bit*preset} {tcode+1n} {vdd*q1bit})
+vq0 q0s 0 dc {vdd*q0bit} pwl(0 {vdd*q0bit*preset} {tcode} {vdd*q0bit*preset} {tcode+1n} {vdd*q0bit})
 rf4 f4s f4 1k
 rf3 f3s f3 1k
 rf2 f2s f2 1k

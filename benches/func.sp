@@ -1,21 +1,22 @@
-* whole biquad at work: 200 Hz and 5 kHz tones into clocked samplers, code 16, q = 1
+* whole biquad at work from its operating point: 200 Hz and 5 kHz tones into clocked samplers, code 16, q = 1
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include dut.sp
+.param preset=1
 .param vdd=1.2 vagnd=0.6 iref=50n
 .options method=gear reltol=1e-4
 
-vsup vdd 0 pwl(0 0 10u {vdd})
+vsup vdd 0 {vdd}
 * two tones in series ahead of the input resistor
 vin tone 0 dc {vagnd} sin({vagnd} 25m 200 0 0 0)
 vtone src tone dc 0 sin(0 25m 5k 0 0 0)
 
 * 16 kHz sample clock, 10 ns edges through 1 kohm
-vclk clks 0 pulse(0 {vdd} 0 10n 10n 31.23u 62.5u)
-vclkb clkbs 0 pulse({vdd} 0 0 10n 10n 31.23u 62.5u)
+vclk clks 0 pulse({vdd} 0 31.25u 10n 10n 31.23u 62.5u)
+vclkb clkbs 0 pulse(0 {vdd} 31.25u 10n 10n 31.23u 62.5u)
 rclk clks clk 1k
 rclkb clkbs clkb 1k
 
@@ -23,7 +24,7 @@ rclkb clkbs clkb 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2u 20m 0 2u uic
+tran 2u 20m 0 2u
 wrdata func.txt v(lp) v(hp)
 .endc
 .end

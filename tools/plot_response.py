@@ -1,6 +1,6 @@
-"""Draws the datasheet's response plots from an ac run folder of signoff (build/signoff/...).
+"""Draws the plots in doc/ from the tt runs of a whole signoff run.
 
-    python3 tools/plot_response.py RUN_FOLDER doc/
+    python3 tools/plot_response.py build/signoff/biquad/spec doc/
 """
 
 import sys
@@ -16,34 +16,46 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import column, read_table  # noqa: E402
 
 
-def outputs(folder, target):
-    table = read_table(folder / "ac.txt")
-    freq = table["frequency"]
+def bode(curves, target, xlim, ylim, ylabel, **legend):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for name in ("lp", "bp", "hp", "notch"):
-        axes.semilogx(freq, 20 * np.log10(np.abs(column(table, f"v({name})"))), label=name.upper())
-    axes.set_xlim(freq[0], freq[-1])
-    axes.set_ylim(-60, 10)
+    for label, freq, response in curves:
+        axes.semilogx(freq, 20 * np.log10(np.abs(response)), label=label)
+    axes.set_xlim(*xlim)
+    axes.set_ylim(*ylim)
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
+    axes.set_ylabel(ylabel)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left", ncol=4)
+    axes.legend(**legend)
     figure.tight_layout()
     figure.savefig(target)
 
 
+def outputs(folder, target):
+    table = read_table(folder / "ac.txt")
+    freq = table["frequency"]
+    curves = [(name.upper(), freq, column(table, f"v({name})")) for name in ("lp", "bp", "hp", "notch")]
+    bode(curves, target, (freq[0], freq[-1]), (-60, 10), "gain (dB)", loc="lower left", ncol=4)
+
+
 def q_codes(folder, target):
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    curves = []
     for code, q in enumerate((0.7, 1.0, 1.5, 2.5)):
         table = read_table(folder / f"ac_q{code}.txt")
-        freq = table["frequency"]
-        axes.semilogx(freq, 20 * np.log10(np.abs(column(table, "v(bp)"))), label=f"q code {code} (Q {q})")
-    axes.set_xlim(100, 10e3)
-    axes.set_ylim(-30, 10)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("BP gain (dB)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower center", fontsize=8)
+        curves.append((f"q code {code} (Q {q})", table["frequency"], column(table, "v(bp)")))
+    bode(curves, target, (100, 10e3), (-30, 10), "BP gain (dB)", loc="lower center", fontsize=8)
+
+
+def tones(folder, target):
+    table = read_table(folder / "func.txt")
+    time = table["time"]
+    window = (time >= 0.015) & (time <= 0.02)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for name in ("lp", "hp"):
+        axes.plot(time[window] * 1e3, column(table, f"v({name})")[window], label=name.upper(), linewidth=0.8)
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("output (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(target)
 
@@ -52,8 +64,9 @@ def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     folder, out = Path(sys.argv[1]), Path(sys.argv[2])
-    outputs(folder, out / "response_tt.png")
-    q_codes(folder, out / "q_codes_tt.png")
+    outputs(folder / "ac" / "tt", out / "response_tt.png")
+    q_codes(folder / "ac" / "tt", out / "q_codes_tt.png")
+    tones(folder / "func" / "tt", out / "tones_tt.png")
 
 
 if __name__ == "__main__":
