@@ -28,9 +28,9 @@ reached only by its transient fallback. They now start with every node at 0 V (u
 state of a power-up.
 
 With that start the func bench stopped again at the reference pin, near 51 us at tt and 42 us at
-fast, while node Z still sat at the supply rail during the power-up. A smaller time step (1 us) or
-an LV mirror in the bench moved the stop but didn't remove it. The LV mirror was also dropped
-because it raised the reference far above 50 nA. The func bench now starts from its operating
+fast, while node Z still sat at the supply rail during the power-up. A 1 us time step passed at
+tt and was not tried at the other corners. An LV mirror in the bench passed at tt and stopped at
+fast, and it raised the reference far above 50 nA, so it was dropped. The func bench now starts from its operating
 point at full supply with the codes set and the samplers tracking, and power-up is judged by the
 startup and supply benches alone.
 
