@@ -113,7 +113,7 @@ Second review
        it by searching again at each corner.
      - The fixed-code drift is simulated at 0 and 70 C and printed. The datasheet must say that the
        code is chosen again when the temperature changes, with a code-against-temperature table.
-     - Stretch row f0_fixed_code_drift (1078 Hz at 0 C, 870 Hz at 70 C, unmet). The datasheet is
+     - Stretch row f0_fixed_code_drift (1064.9 Hz at 0 C, 860.1 Hz at 70 C, unmet). The datasheet is
        not built yet (pending).
    * - 13
      - major

@@ -49,7 +49,7 @@ k = 6, 10, 15 or 21, so Q is a current ratio that holds across the f0 codes.
 | cell | contents |
 |---|---|
 | ota | degenerated weak-inversion NMOS input, cascoded mirror outputs z and copy zc, 40 nA tail, gm 150 nS |
-| dda | unity-gain difference buffer w = z - n + p, two NMOS pairs into a folded cascode, 195 nA, fb port for loop benches |
+| dda | unity-gain difference buffer w = z - n + p, two NMOS pairs into a folded cascode, 245 nA with its bias, 0.5 pF cmim at w, fb port for loop benches |
 | vddda | one ota and one dda |
 | vddda23 | VDDDA2 and VDDDA3 as one flat leaf, written by `tools/make_vddda23.py` from ota and dda |
 | f0dac | 5-bit binary current-steering DAC, (16 + code) units of 5 nA, four matched outputs |
@@ -61,10 +61,53 @@ k = 6, 10, 15 or 21, so Q is a current ratio that holds across the f0 codes.
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet) with estimated wire loads, from the
-whole run `signoff run signoff/biquad.toml` of 2026-12-24 on this tree, at the typical corner
-(tt, 1.2 V, 27 C) unless the row says otherwise. Mismatch rows use 20 fixed seeds at tt.
+whole run `signoff run signoff/biquad.toml` of 2026-12-24 on this tree. The f0dac_dnl figures are
+from `signoff sim signoff/biquad.toml f0dac --corner tt,slow,fast` of the same day, because that
+row was added after the whole run. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
+worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). Mismatch rows use 20 fixed
+seeds at tt. Rows without a slow or fast figure are held at tt alone.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| main_tt, main_all: LP and HP selectivity, two tones (func) | >= 20 dB | 27.3 | 27.0 | 27.2 |
+| f0_trimmed: f0 at the best code (trim) | 960 to 1040 Hz | 1005.9 (code 17) | 986.4 (code 17) | 997.5 (code 17) |
+| f0_trimmed_mismatch: 20 seeds at tt (trim) | 960 to 1040 Hz | 986.0 to 1014.5 | | |
+| q_nominal: Q at Q = 1, code 16 (ac) | 0.75 to 1.25 | 1.006 | 1.009 | 1.003 |
+| q_nominal_mismatch: 20 seeds at tt (ac) | 0.75 to 1.25 | 0.940 to 1.116 | | |
+| q_vs_code: Q change over 32 codes (qsweep) | < 10% | 0.45% | 0.46% | 0.57% |
+| lp_gain_100hz (ac) | 0 +-0.5 dB | +0.044 | +0.046 | +0.037 |
+| thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.012% | 0.012% | 0.014% |
+| noise_tt: LP, 100 Hz to 10 kHz (noise) | <= 300 uVrms | 106 | | |
+| noise_stretch (stretch) | <= 150 uVrms | 106 | | |
+| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.28 | | |
+| stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 75.0 | 76.0 | 73.9 |
+| startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 1.78 | 1.92 | 1.65 |
+| f0_code16: before the code is chosen (stretch, ac) | 800 to 1200 Hz | 975.8 | 956.9 | 967.5 |
+| f0_fixed_code_drift: code 16 at 0 C and 70 C (stretch, ac) | 960 to 1040 Hz | 1064.9, 860.1 (missed) | | |
+| noise_all_outputs: worst of LP, BP, HP, NOTCH (noise) | <= 300 uVrms | 205 (HP) | | |
+| notch_null (ac) | <= -20 dB | -34.2 | -34.8 | -30.6 |
+| notch_pass_low, notch_pass_high: NOTCH at 100 Hz and 10 kHz (ac) | +-1 dB | -0.05, -0.32 | -0.05, -0.33 | -0.06, -0.33 |
+| bp_peak: BP peak gain over Q (ac) | 0.9 to 1.1 | 1.001 | 1.001 | 1.000 |
+| q_ratios: Q codes against 21:15:10:6 (ac) | <= 5% | 0.99% | 0.74% | 0.98% |
+| lp_gain_1khz_large: 50 mV at 1 kHz below small signal (lp1k) | <= 0.5 dB | -0.06 | -0.04 | -0.07 |
+| thd_lp_1khz: 50 mV at 1 kHz (lp1k) | <= 2% | 0.079% | 0.070% | 0.084% |
+| ota_gmro: gm ro at z and zc (ota) | >= 100 | 22247 | 24807 | 10958 |
+| dda_error: +-150 mV on z and on p (dda) | <= 1% | 0.25% | 0.48% | 0.24% |
+| f0dac_dnl (f0dac) | <= 0.5 LSB | 0.001 | 0.001 | 0.002 |
+| qdac_ratio (qdac) | <= 2% | 0.34% | 0.12% | 0.62% |
+| qdac_diode_vds: smallest VDS/UT of a nA diode (qdac) | >= 4.6 | 8.5 | 11.8 | 5.5 |
+| bias_rx_span: worst VDS/UT margin, Rx at 0.68x and 1.33x (bias) | >= 0 | 8.74 | 11.85 | 4.24 |
+| model_f0, logic_* | | not built (pending) | | |
+
+![LP, BP, HP and NOTCH at tt](doc/response_tt.png)
+
+![BP at the four Q codes, tt](doc/q_codes_tt.png)
+
+![LP and HP outputs with 200 Hz and 5 kHz at the input, tt](doc/tones_tt.png)
+
+The plots are drawn by `tools/plot_response.py` from the ac and func runs at tt of the same whole
+run. The dda's own noise is 45 uVrms at tt, above its 40 uVrms share of the noise budget, while the
+LP total stays at 106 uVrms.
 
 The stretch row for the fixed-code drift is missed by design: with a fixed reference and weak-
 inversion pairs, f0 follows 1/UT, so the f0 code must be chosen again when the temperature changes.
