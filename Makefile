@@ -5,10 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: cells
 
-cells: cells/vddda23.sp
+cells: cells/vddda23.sp benches/supply_branches.sp
 
 cells/vddda23.sp: cells/ota.sp cells/dda.sp tools/make_vddda23.py
 	$(PYTHON) tools/make_vddda23.py
+
+benches/supply_branches.sp: cells/*.sp tools/make_supply_branches.py
+	$(PYTHON) tools/make_supply_branches.py
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
@@ -19,6 +22,7 @@ main: cells
 
 generated:
 	$(PYTHON) tools/make_vddda23.py --check
+	$(PYTHON) tools/make_supply_branches.py --check
 
 test: generated
 	$(PYTHON) -m pytest -q tests

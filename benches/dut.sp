@@ -17,8 +17,9 @@ xdut vdd 0 agnd iref in lp bp hp notch f4 f3 f2 f1 f0 q1 q0 biquad
 .nodeset v(xdut.vbn)=0.5 v(xdut.vcn)=0.39 v(xdut.vcp)=0.65
 .nodeset v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.z)=0.6 v(lp)=0.6 v(bp)=0.6 v(hp)=0.6 v(notch)=0.6
 
-* reference sunk through a mirror, so the pin stays above ground while the supply ramps
-iset vdd irefgate {iref}
+* reference sunk through a mirror, so the pin stays above ground while the supply ramps;
+* its set current comes from ground, so the supply current is the ip's alone
+iset 0 irefgate {iref}
 xirefdiode irefgate irefgate 0 0 sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xirefsink iref irefgate 0 0 sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 vagnd agnds 0 {vagnd}

@@ -19,7 +19,8 @@ vclkb clkb 0 0
 set num_threads=1
 let out = 0
 foreach node lp bp hp notch
-  noise v($node) vin dec 50 100 10k
+  noise v($node) vin dec 50 100 10k 1000
+  print all > noise_{$node}.txt
   let total = onoise_total * 1e6
   set {$node}_uvrms = $&total
   echo "{$node}_uvrms = $&total"

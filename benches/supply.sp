@@ -22,4 +22,7 @@ meas tran idd_avg avg i(vsup) from=5m to=6m
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
 .endc
+
+* each block's share
+.include supply_branches.sp
 .end

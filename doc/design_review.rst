@@ -40,7 +40,8 @@ First review
        current reaches LP with twice the white-noise bandwidth.
      - Budget OTA1 = OTA2 = 60 uV, OTA3 = 85 uV, DDA3 40 uV plus mirror 1/f. Mirror area chosen
        against the 150 kHz pole floor (195 kHz in the ota bench).
-     - noise_tt and noise_stretch. The share of each block is not printed yet (pending).
+     - noise_tt and noise_stretch. The noise bench prints each block's share at LP and HP
+       (at tt, LP: OTA1 49, OTA2 49, OTA3 66, DDA3 45 uVrms).
    * - 4
      - major
      - With gm ro = 40, LP at 100 Hz is 0.23 dB low and Q comes out 0.93.
@@ -76,8 +77,8 @@ First review
      - The 1.9 uA supply budget left out the DAC dump, the fold legs, the copy legs and the
        reference.
      - Budget 2.4 uA with every branch listed.
-     - supply_tt (2.28 uA at tt). The per-branch print of the supply bench is not built yet
-       (pending).
+     - supply_tt (2.23 uA at tt). The supply bench prints each block's current, summed from the
+       channel currents of its transistors on vdd.
 
 Second review
 -------------

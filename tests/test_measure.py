@@ -170,3 +170,25 @@ def test_unsettled_run_fails():
     time = np.linspace(0, 10e-3, 2001)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, 0.6 + 0.1 * np.sin(2 * np.pi * 1000 * time), 0.030)
+
+
+# noise shares
+
+def test_noise_shares_by_block():
+    shares = measure.noise_shares(cases / "noise_shares.txt")
+    assert shares["ota2"] == pytest.approx(3e-6)
+    assert shares["dda3"] == pytest.approx(4e-6)
+    assert shares["ota1"] == pytest.approx(12e-6)
+    assert shares["bench"] == 0
+
+
+def test_noise_shares_must_add_up():
+    with pytest.raises(measure.MeasureError, match="add up"):
+        measure.noise_shares(cases / "noise_short.txt")
+
+
+def test_noise_shares_garbled_or_missing():
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.noise_shares(cases / "noise_garbled.txt")
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.noise_shares(cases / "noise_missing.txt")

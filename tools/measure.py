@@ -230,9 +230,79 @@ def q_codes(folder, ratios=(21, 15, 10, 6)):
     return values
 
 
+# noise shares
+
+def read_scalars(path):
+    """name = value lines, as ngspice's 'print all' writes them for an integrated noise plot.
+
+    A name can stand twice (ngspice lists some noise sources once empty); its values are kept in order.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.rpartition(" = ")
+        if not equals or not name.strip():
+            raise MeasureError(f"{path}: unparsed line {line!r}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed value in {line!r}") from None
+        if not math.isfinite(number) or number < 0:
+            raise MeasureError(f"{path}: bad noise value in {line!r}")
+        values.setdefault(name.strip(), []).append(number)
+    if not values:
+        raise MeasureError(f"{path}: empty")
+    return values
+
+
+def noise_block(source):
+    """The block of the biquad that a noise source lies in, from its instance path."""
+    parts = source.split(".")
+    if "xdut" not in parts[:-1]:
+        return "bench"
+    below = parts[parts.index("xdut") + 1:]
+    if len(below) < 2:
+        return "top"
+    block = below[0]
+    if block == "xcore":
+        return below[1].split("_")[0][1:]
+    if block in ("xvddda1", "xvddda4") and len(below) > 2:
+        return below[1][1:] + block[-1]
+    return block[1:]
+
+
+def noise_shares(path, tolerance=0.01):
+    """Each block's integrated output noise, the rss of its own noise sources.
+
+    Only the single sources are summed (a device's own total, as ngspice prints it for OSDI devices,
+    does not agree with its sources). Their rss must give onoise_total.
+    """
+    values = read_scalars(path)
+    prefix = "onoise_total_"
+    if "onoise_total" not in values:
+        raise MeasureError(f"{path}: no onoise_total")
+    names = [name[len(prefix):] for name in values if name.startswith(prefix)]
+    if not names:
+        raise MeasureError(f"{path}: no noise source is itemised")
+    leaves = [name for name in names if not any(other != name and other.startswith(name + "_") for other in names)]
+    power = {}
+    for leaf in leaves:
+        block = noise_block(leaf)
+        power[block] = power.get(block, 0.0) + sum(value ** 2 for value in values[prefix + leaf])
+    total = values["onoise_total"][-1]
+    found = math.sqrt(sum(power.values()))
+    if abs(found - total) > tolerance * total:
+        raise MeasureError(f"{path}: the sources add up to {found:.4g}, not to onoise_total {total:.4g}")
+    return {block: math.sqrt(value) for block, value in sorted(power.items())}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["ac", "qcodes", "trim", "qsweep", "thd", "func", "startup", "lp1k"])
+    parser.add_argument("kind", choices=["ac", "qcodes", "trim", "qsweep", "thd", "func", "startup", "lp1k", "noise"])
     parser.add_argument("folder", type=Path)
     parser.add_argument("--freq", type=float, default=200.0)
     parser.add_argument("--start", type=float, default=0.0)
@@ -283,6 +353,12 @@ def main(argv=None):
             large_db = 20 * math.log10(tone(time, lp, arguments.freq, arguments.start, stop) / arguments.amplitude)
             _figures({"compression_db": small_db - large_db,
                       "thd_pct": thd_pct(time, lp, arguments.freq, arguments.start, arguments.periods)})
+        elif arguments.kind == "noise":
+            figures = {}
+            for output in ("lp", "hp"):
+                shares = noise_shares(folder / f"noise_{output}.txt")
+                figures.update({f"{output}_share_{block}_uvrms": 1e6 * value for block, value in shares.items()})
+            _figures(figures)
         elif arguments.kind == "startup":
             data = read_table(folder / "startup.txt")
             time = column(data, "time")

@@ -55,3 +55,20 @@ write_tran("distorted.txt", {
 text = (here / "biquad_1k_q1.txt").read_text().splitlines()
 (here / "cut_ac.txt").write_text("\n".join(text[:40] + [text[40][:30]]) + "\n")
 (here / "garbled_ac.txt").write_text("\n".join(text[:40] + [text[40].replace("e", "x", 3)] + text[41:80]) + "\n")
+
+
+# integrated noise, as ngspice's 'print all' lists it: 3 uV from ota2, 4 uV from dda3, 12 uV from ota1, 13 uV in all
+noise = [
+    ("onoise_total", 13e-6),
+    ("onoise_total_n.xdut.xcore.xota2_pair.nsg13_lv_nmos", 900e-6),
+    ("onoise_total_n.xdut.xcore.xota2_pair.nsg13_lv_nmos_flicker", 0.0),
+    ("onoise_total_n.xdut.xcore.xota2_pair.nsg13_lv_nmos_flicker", 3e-6),
+    ("onoise_total_n.xdut.xcore.xdda3_pair.nsg13_lv_nmos", 800e-6),
+    ("onoise_total_n.xdut.xcore.xdda3_pair.nsg13_lv_nmos_idid", 4e-6),
+    ("onoise_total_n.xdut.xvddda1.xota.xpair.nsg13_lv_nmos_idid", 12e-6),
+    ("onoise_total_rin", 0.0),
+    ("onoise_total_rin_thermal", 0.0),
+]
+(here / "noise_shares.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in noise))
+(here / "noise_short.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in noise[:5]))
+(here / "noise_garbled.txt").write_text((here / "noise_shares.txt").read_text().replace("e-06", "x-06", 1))
