@@ -56,3 +56,20 @@ Flattened core with mangled parameters
 The first vddda23 written by the flattening script carried prefixed parameter names, because the
 script split comments at ';' while the cells use '$'. The script now takes either mark, and the
 tests compare the committed cell with a fresh one.
+
+Bench reference counted in the supply current
+---------------------------------------------
+
+The first supply figure (2.28 uA at tt) held the 50 nA that sets the bench's reference mirror,
+because that current was drawn from the same supply source as the biquad. The set current now
+comes from ground, and the supply figure is 2.23 uA. The per-block print showed the 50 nA as the
+only large remainder.
+
+Per-device noise totals of the kit transistors
+----------------------------------------------
+
+ngspice itemises the integrated noise of each device and of each of its sources. For the kit's
+OSDI transistors the device's own total came out far above the rss of its sources (856 uV against
+23 uV for one fold source of DDA3), so block shares summed from device totals exceeded the output
+noise. The shares are now summed from the single sources, whose rss equals onoise_total, and the
+measurement fails where they don't agree within 1%.

@@ -1,7 +1,7 @@
 # bode-biquad
 
 bode-biquad is a second-order gm-C filter section on IHP SG13G2 for the front end of a wearable
-heart-sound sensor. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C) on about 2.3 uA,
+heart-sound sensor. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C) on about 2.2 uA,
 takes a 50 nA reference and a 0.6 V analog ground (AGND) from the chip, and gives low-pass,
 band-pass, high-pass and notch outputs at 1 kHz. A 5-bit code tunes f0 in proportion to 16 plus the
 code, and a 2-bit code sets Q to 0.7, 1.0, 1.5 or 2.5 without moving f0.
@@ -62,8 +62,9 @@ k = 6, 10, 15 or 21, so Q is a current ratio that holds across the f0 codes.
 
 Every figure is from the schematic (no layout is drawn yet) with estimated wire loads, from the
 whole run `signoff run signoff/biquad.toml` of 2026-12-24 on this tree. The f0dac_dnl figures are
-from `signoff sim signoff/biquad.toml f0dac --corner tt,slow,fast` of the same day, because that
-row was added after the whole run. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
+from `signoff sim signoff/biquad.toml f0dac --corner tt,slow,fast` of the same day, and supply_tt
+from `signoff sim signoff/biquad.toml supply --corner tt`, because that row was added and that
+bench changed after the whole run. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). Mismatch rows use 20 fixed
 seeds at tt. Rows without a slow or fast figure are held at tt alone.
 
@@ -79,7 +80,7 @@ seeds at tt. Rows without a slow or fast figure are held at tt alone.
 | thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.012% | 0.012% | 0.014% |
 | noise_tt: LP, 100 Hz to 10 kHz (noise) | <= 300 uVrms | 106 | | |
 | noise_stretch (stretch) | <= 150 uVrms | 106 | | |
-| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.28 | | |
+| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.23 | | |
 | stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 75.0 | 76.0 | 73.9 |
 | startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 1.78 | 1.92 | 1.65 |
 | f0_code16: before the code is chosen (stretch, ac) | 800 to 1200 Hz | 975.8 | 956.9 | 967.5 |
@@ -104,6 +105,19 @@ seeds at tt. Rows without a slow or fast figure are held at tt alone.
 ![BP at the four Q codes, tt](doc/q_codes_tt.png)
 
 ![LP and HP outputs with 200 Hz and 5 kHz at the input, tt](doc/tones_tt.png)
+
+The supply bench also prints the current of each block, summed from the channel currents of its
+transistors on vdd (tt, code 16, Q = 1, from `signoff sim signoff/biquad.toml supply --corner tt`
+of 2026-12-24). The f0 DAC's share includes the tail currents that it delivers to the OTAs, and the
+bias block's share includes the reference and the four DDA bias currents.
+
+| block | bias | f0dac | qdac | ota1 | ota2 | ota3 | ota4 | dda1 to dda4, each | rest (logic, junctions) | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nA | 402 | 515 | 265 | 68 | 68 | 58 | 68 | 196 | 0.4 | 2227 |
+
+The noise bench prints each block's share of the output noise. At LP (tt, same day, `signoff sim
+signoff/biquad.toml noise --corner tt`) OTA1 gives 49, OTA2 49, OTA3 66 and DDA3 45 uVrms of the
+106 uVrms total.
 
 The plots are drawn by `tools/plot_response.py` from the ac and func runs at tt of the same whole
 run. The dda's own noise is 45 uVrms at tt, above its 40 uVrms share of the noise budget, while the
