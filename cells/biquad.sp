@@ -1,4 +1,3 @@
-* akerberg-mossberg biquad of three vdddas with gm load and notch sum
 .include bias.sp
 .include f0dac.sp
 .include qdac.sp

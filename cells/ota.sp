@@ -23,10 +23,10 @@ xtail_minus_3 source_minus itail vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p a
 * input triplet
 xpair_center_p drain_p inp source_center vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ w/l 1 keeps ic below 0.1 at 82 na
 xpair_center_n drain_n inn source_center vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ same
-xpair_plus_p drain_p inp source_plus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ nine units, offset nut ln 9
+xpair_plus_p drain_p inp source_plus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ ten units, offset n UT ln 10
 xpair_plus_n drain_n inn source_plus vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
 xpair_minus_p drain_p inp source_minus vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xpair_minus_n drain_n inn source_minus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ nine units, offset nut ln 9
+xpair_minus_n drain_n inn source_minus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ ten units, offset n UT ln 10
 
 * pmos mirrors, halved at the outputs
 xsource_diode_p_1 drain_p drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.853p as=0.853p pd=6.46u ps=6.46u $ area for 1/f, pole above 150 khz

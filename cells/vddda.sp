@@ -1,4 +1,3 @@
-* one ota driving one dda buffer
 .include ota.sp
 .include dda.sp
 

@@ -21,10 +21,10 @@ xota2_tail_minus_2 ota2_source_minus itail2 vss vss sg13_hv_nmos w=2u l=10u ng=1
 xota2_tail_minus_3 ota2_source_minus itail2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
 xota2_pair_center_p ota2_drain_p in ota2_source_center vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ w/l 1 keeps ic below 0.1 at 82 na
 xota2_pair_center_n ota2_drain_n y ota2_source_center vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ same
-xota2_pair_plus_p ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ nine units, offset nut ln 9
+xota2_pair_plus_p ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ ten units, offset n UT ln 10
 xota2_pair_plus_n ota2_drain_n y ota2_source_plus vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
 xota2_pair_minus_p ota2_drain_p in ota2_source_minus vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xota2_pair_minus_n ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ nine units, offset nut ln 9
+xota2_pair_minus_n ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ ten units, offset n UT ln 10
 xota2_source_diode_p_1 ota2_drain_p ota2_drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.853p as=0.853p pd=6.46u ps=6.46u $ area for 1/f, pole above 150 khz
 xota2_source_diode_p_2 ota2_drain_p ota2_drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.853p as=0.853p pd=6.46u ps=6.46u $ unit
 xota2_source_diode_n_1 ota2_drain_n ota2_drain_n vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.853p as=0.853p pd=6.46u ps=6.46u $ unit
@@ -97,10 +97,10 @@ xota3_tail_minus_2 ota3_source_minus itail3 vss vss sg13_hv_nmos w=2u l=10u ng=1
 xota3_tail_minus_3 ota3_source_minus itail3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
 xota3_pair_center_p ota3_drain_p x ota3_source_center vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ w/l 1 keeps ic below 0.1 at 82 na
 xota3_pair_center_n ota3_drain_n agnd ota3_source_center vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ same
-xota3_pair_plus_p ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ nine units, offset nut ln 9
+xota3_pair_plus_p ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ ten units, offset n UT ln 10
 xota3_pair_plus_n ota3_drain_n agnd ota3_source_plus vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
 xota3_pair_minus_p ota3_drain_p x ota3_source_minus vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xota3_pair_minus_n ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ nine units, offset nut ln 9
+xota3_pair_minus_n ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=20u l=2u ng=10 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ ten units, offset n UT ln 10
 xota3_source_diode_p_1 ota3_drain_p ota3_drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.853p as=0.853p pd=6.46u ps=6.46u $ area for 1/f, pole above 150 khz
 xota3_source_diode_p_2 ota3_drain_p ota3_drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.853p as=0.853p pd=6.46u ps=6.46u $ unit
 xota3_source_diode_n_1 ota3_drain_n ota3_drain_n vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.853p as=0.853p pd=6.46u ps=6.46u $ unit
