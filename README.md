@@ -61,10 +61,8 @@ k = 6, 10, 15 or 21, so Q is a current ratio that holds across the f0 codes.
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet) with estimated wire loads, from the
-whole run `signoff run signoff/biquad.toml` of 2026-12-24 on this tree. The f0dac_dnl figures are
-from `signoff sim signoff/biquad.toml f0dac --corner tt,slow,fast` of the same day, and supply_tt
-from `signoff sim signoff/biquad.toml supply --corner tt`, because that row was added and that
-bench changed after the whole run. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
+whole run `signoff run signoff/biquad.toml` that `.ci/run` made on a clean clone on 2026-12-24.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). Mismatch rows use 20 fixed
 seeds at tt. Rows without a slow or fast figure are held at tt alone.
 
@@ -107,17 +105,16 @@ seeds at tt. Rows without a slow or fast figure are held at tt alone.
 ![LP and HP outputs with 200 Hz and 5 kHz at the input, tt](doc/tones_tt.png)
 
 The supply bench also prints the current of each block, summed from the channel currents of its
-transistors on vdd (tt, code 16, Q = 1, from `signoff sim signoff/biquad.toml supply --corner tt`
-of 2026-12-24). The f0 DAC's share includes the tail currents that it delivers to the OTAs, and the
-bias block's share includes the reference and the four DDA bias currents.
+transistors on vdd (tt, code 16, Q = 1, same run). The f0 DAC's share includes the tail currents
+that it delivers to the OTAs, and the bias block's share includes the reference and the four DDA
+bias currents.
 
 | block | bias | f0dac | qdac | ota1 | ota2 | ota3 | ota4 | dda1 to dda4, each | rest (logic, junctions) | total |
 |---|---|---|---|---|---|---|---|---|---|---|
 | nA | 402 | 515 | 265 | 68 | 68 | 58 | 68 | 196 | 0.4 | 2227 |
 
-The noise bench prints each block's share of the output noise. At LP (tt, same day, `signoff sim
-signoff/biquad.toml noise --corner tt`) OTA1 gives 49, OTA2 49, OTA3 66 and DDA3 45 uVrms of the
-106 uVrms total.
+The noise bench prints each block's share of the output noise. At LP (tt, same run) OTA1 gives 49,
+OTA2 49, OTA3 66 and DDA3 45 uVrms of the 106 uVrms total.
 
 The plots are drawn by `tools/plot_response.py` from the ac and func runs at tt of the same whole
 run. The dda's own noise is 45 uVrms at tt, above its 40 uVrms share of the noise budget, while the
