@@ -62,9 +62,9 @@ k = 6, 10, 15 or 21, so Q is a current ratio that holds across the f0 codes.
 
 Every figure is from the schematic (no layout is drawn yet) with estimated wire loads, from the
 whole run `signoff run signoff/biquad.toml` that `.ci/run` made on a clean clone on 2026-12-24.
-The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
-worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). Mismatch rows use 20 fixed
-seeds at tt. Rows without a slow or fast figure are held at tt alone.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff,
+1.32 V, 70 C, best-case passives). Mismatch rows use 20 fixed seeds at tt. Rows without a slow or
+fast figure are held at tt alone.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
