@@ -8,6 +8,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from generated import write_or_check  # noqa: E402
+from measure import block_of  # noqa: E402
+
 root = Path(__file__).resolve().parents[1]
 cells = root / "cells"
 target = root / "benches" / "supply_branches.sp"
@@ -50,16 +54,6 @@ def devices(library, cell, nets, path):
     return out
 
 
-def group(device_path):
-    parts = device_path.split(".")
-    block = parts[2]
-    if block == "xcore":
-        return parts[3].split("_")[0][1:]
-    if block in ("xvddda1", "xvddda4"):
-        return parts[3][1:] + block[-1]
-    return block[1:]
-
-
 def main():
     library = subcircuits()
     ports = library["biquad"][0]
@@ -68,13 +62,13 @@ def main():
         if SUPPLY not in (drain, source):
             continue
         sign = 1 if (polarity == "n") == (drain == SUPPLY) else -1
-        branches.setdefault(group(device_path), []).append((device_path, sign))
+        branches.setdefault(block_of(device_path), []).append((device_path, sign))
 
     lines = ["* supply current of each block; written by tools/make_supply_branches.py from the cells", ""]
     lines.append(".save all " + " ".join(f"@{path}[ids]" for members in branches.values() for path, _ in members))
     lines += ["", ".control"]
     for name, members in branches.items():
-        lines.append(f"let branch = 0 * time")
+        lines.append("let branch = 0 * time")
         for path, sign in members:
             lines.append(f"let branch = branch {'+' if sign > 0 else '-'} @{path}[ids]")
         lines.append(f"meas tran {name}_avg avg branch from=5m to=6m")
@@ -84,14 +78,7 @@ def main():
     lines.append(f"let rest_na = (-idd_avg - ({total})) * 1e9")
     lines.append('echo "rest_na = $&rest_na"')
     lines.append(".endc")
-    text = "\n".join(lines) + "\n"
-
-    if "--check" in sys.argv[1:]:
-        if not target.exists() or target.read_text() != text:
-            sys.exit("benches/supply_branches.sp is not what tools/make_supply_branches.py writes from the cells; run it")
-        print("benches/supply_branches.sp matches the cells")
-        return
-    target.write_text(text)
+    write_or_check(target, "\n".join(lines) + "\n", "tools/make_supply_branches.py", "the cells")
 
 
 if __name__ == "__main__":

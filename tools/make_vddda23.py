@@ -4,6 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from generated import write_or_check  # noqa: E402
+
 cells = Path(__file__).resolve().parents[1] / "cells"
 
 PORTS = "in x y zc2 bp lp fb2 fb3 itail2 itail3 ibias2 ibias3 agnd vcn vcp vdd vss"
@@ -42,7 +45,7 @@ def flatten(cell, prefix, mapping, drop_copy):
     unused = [port for port in ports if port not in mapping and port not in SHARED]
     out = []
     for line in lines:
-        body, mark, comment = re.split(r"\s([;$])\s?", line + " ", maxsplit=1) if re.search(r"\s[;$]", line) else (line, "", "")
+        body, mark, comment = (re.split(r"\s([;$])", line, maxsplit=1) + ["", ""])[:3]
         words = body.split()
         if drop_copy and words[0].lower().startswith("xcopy"):
             continue
@@ -68,14 +71,7 @@ def main():
     for cell, prefix, mapping, drop_copy in PARTS:
         lines += ["", f"* {prefix}", *flatten(cell, prefix, mapping, drop_copy)]
     lines.append(".ends vddda23")
-    text = "\n".join(lines) + "\n"
-    target = cells / "vddda23.sp"
-    if "--check" in sys.argv[1:]:
-        if not target.exists() or target.read_text() != text:
-            sys.exit("cells/vddda23.sp is not what tools/make_vddda23.py writes from ota.sp and dda.sp; run it")
-        print("cells/vddda23.sp matches ota.sp and dda.sp")
-        return
-    target.write_text(text)
+    write_or_check(cells / "vddda23.sp", "\n".join(lines) + "\n", "tools/make_vddda23.py", "ota.sp and dda.sp")
 
 
 if __name__ == "__main__":

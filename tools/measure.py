@@ -259,9 +259,9 @@ def read_scalars(path):
     return values
 
 
-def noise_block(source):
-    """The block of the biquad that a noise source lies in, from its instance path."""
-    parts = source.split(".")
+def block_of(path):
+    """The block of the biquad (bias, ota2, dda4, ...) that an instance path lies in; bench outside it."""
+    parts = path.split(".")
     if "xdut" not in parts[:-1]:
         return "bench"
     below = parts[parts.index("xdut") + 1:]
@@ -291,7 +291,7 @@ def noise_shares(path, tolerance=0.01):
     leaves = [name for name in names if not any(other != name and other.startswith(name + "_") for other in names)]
     power = {}
     for leaf in leaves:
-        block = noise_block(leaf)
+        block = block_of(leaf)
         power[block] = power.get(block, 0.0) + sum(value ** 2 for value in values[prefix + leaf])
     total = values["onoise_total"][-1]
     found = math.sqrt(sum(power.values()))
