@@ -55,6 +55,8 @@ let gm = (iz[center+1] - iz[center-1]) / 1m
 let gm_copy = (izc[center+1] - izc[center-1]) / 1m
 let gm_ns = gm * 1e9
 let gm_copy_ns = gm_copy * 1e9
+let copy_err_pct = 100 * abs(gm_copy / gm - 1)
+set copy_err_pct = $&copy_err_pct
 let k = 2
 let inside = 1
 while inside > 0
@@ -118,6 +120,7 @@ let gm_82na_ns = (i(vz)[2] - i(vz)[0]) / 2m * 1e9
 
 echo "gm_ns = $gm_ns"
 echo "gm_copy_ns = $gm_copy_ns"
+echo "copy_err_pct = $copy_err_pct"
 echo "gmro_min = $gmro_min"
 echo "lin_range_mv = $lin_range_mv"
 echo "idd_na = $idd_na"

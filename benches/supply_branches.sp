@@ -1,6 +1,6 @@
 * supply current of each block; written by tools/make_supply_branches.py from the cells
 
-.save all @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmcn.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbn.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xip4.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip3.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip2.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip1.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip0.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xd4.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd3.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd2.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd1.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd0.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xms0.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms1.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms3.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm3.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm4.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq0.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq1.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq3.nsg13_lv_pmos[ids] @n.xdut.xqdac.xip1.nsg13_hv_pmos[ids] @n.xdut.xqdac.xip2.nsg13_hv_pmos[ids] @n.xdut.xqdac.xip3.nsg13_hv_pmos[ids] @n.xdut.xqdac.xd1.nsg13_lv_nmos[ids] @n.xdut.xqdac.xd2.nsg13_lv_nmos[ids] @n.xdut.xqdac.xd3.nsg13_lv_nmos[ids] @n.xdut.xqdac.xms0.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms1.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms2.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms3.nsg13_lv_pmos[ids] @n.xdut.xqdac.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_z.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_fold.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_copy_source.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda2_fold_diode.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda2_fold_source_d.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda2_fold_source_o.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_z.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_fold.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda3_fold_diode.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda3_fold_source_d.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda3_fold_source_o.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_z.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_fold.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xcopy_source.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_diode.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_source_d.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_source_o.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_z.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_fold.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_source.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_source_cascode.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_sink_cascode.nsg13_lv_nmos[ids] @n.xdut.xvddda4.xdda.xfold_diode.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xdda.xfold_source_d.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xdda.xfold_source_o.nsg13_lv_pmos[ids]
+.save all @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmcn.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbn.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xip_b4.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b3.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b2.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b1.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b0.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xd4.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd3.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd2.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd1.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd0.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xms_0.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms_1.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms_2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms_3.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm_2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm_3.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm_4.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_0.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_1.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_3.nsg13_lv_pmos[ids] @n.xdut.xqdac.xip_t1.nsg13_hv_pmos[ids] @n.xdut.xqdac.xip_t2.nsg13_hv_pmos[ids] @n.xdut.xqdac.xip_t3.nsg13_hv_pmos[ids] @n.xdut.xqdac.xd1.nsg13_lv_nmos[ids] @n.xdut.xqdac.xd2.nsg13_lv_nmos[ids] @n.xdut.xqdac.xd3.nsg13_lv_nmos[ids] @n.xdut.xqdac.xms_0.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms_1.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms_2.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms_3.nsg13_lv_pmos[ids] @n.xdut.xqdac.xm_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_z.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_copy_source.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_fold_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_fold_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda2_fold_diode.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda2_fold_source_d.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda2_fold_source_o.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_z.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_fold_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_fold_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda3_fold_diode.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda3_fold_source_d.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda3_fold_source_o.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_z.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xcopy_source.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_fold_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_fold_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_diode.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_source_d.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_source_o.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_z.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_source.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_fold_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_fold_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_source_cascode.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_sink_cascode.nsg13_lv_nmos[ids] @n.xdut.xvddda4.xdda.xfold_diode.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xdda.xfold_source_d.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xdda.xfold_source_o.nsg13_lv_pmos[ids]
 
 .control
 let branch = 0 * time
@@ -16,42 +16,42 @@ meas tran bias_avg avg branch from=5m to=6m
 let bias_na = bias_avg * 1e9
 echo "bias_na = $&bias_na"
 let branch = 0 * time
-let branch = branch + @n.xdut.xf0dac.xip4.nsg13_hv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xip3.nsg13_hv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xip2.nsg13_hv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xip1.nsg13_hv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xip0.nsg13_hv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xip_b4.nsg13_hv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xip_b3.nsg13_hv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xip_b2.nsg13_hv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xip_b1.nsg13_hv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xip_b0.nsg13_hv_pmos[ids]
 let branch = branch + @n.xdut.xf0dac.xd4.nsg13_lv_nmos[ids]
 let branch = branch + @n.xdut.xf0dac.xd3.nsg13_lv_nmos[ids]
 let branch = branch + @n.xdut.xf0dac.xd2.nsg13_lv_nmos[ids]
 let branch = branch + @n.xdut.xf0dac.xd1.nsg13_lv_nmos[ids]
 let branch = branch + @n.xdut.xf0dac.xd0.nsg13_lv_nmos[ids]
-let branch = branch + @n.xdut.xf0dac.xms0.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xms1.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xms2.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xms3.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xm2.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xm3.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xm4.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xmq0.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xmq1.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xmq2.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xf0dac.xmq3.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xms_0.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xms_1.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xms_2.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xms_3.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xm_2.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xm_3.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xm_4.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xmq_0.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xmq_1.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xmq_2.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xf0dac.xmq_3.nsg13_lv_pmos[ids]
 meas tran f0dac_avg avg branch from=5m to=6m
 let f0dac_na = f0dac_avg * 1e9
 echo "f0dac_na = $&f0dac_na"
 let branch = 0 * time
-let branch = branch + @n.xdut.xqdac.xip1.nsg13_hv_pmos[ids]
-let branch = branch + @n.xdut.xqdac.xip2.nsg13_hv_pmos[ids]
-let branch = branch + @n.xdut.xqdac.xip3.nsg13_hv_pmos[ids]
+let branch = branch + @n.xdut.xqdac.xip_t1.nsg13_hv_pmos[ids]
+let branch = branch + @n.xdut.xqdac.xip_t2.nsg13_hv_pmos[ids]
+let branch = branch + @n.xdut.xqdac.xip_t3.nsg13_hv_pmos[ids]
 let branch = branch + @n.xdut.xqdac.xd1.nsg13_lv_nmos[ids]
 let branch = branch + @n.xdut.xqdac.xd2.nsg13_lv_nmos[ids]
 let branch = branch + @n.xdut.xqdac.xd3.nsg13_lv_nmos[ids]
-let branch = branch + @n.xdut.xqdac.xms0.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xqdac.xms1.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xqdac.xms2.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xqdac.xms3.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xqdac.xm1.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xqdac.xms_0.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xqdac.xms_1.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xqdac.xms_2.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xqdac.xms_3.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xqdac.xm_1.nsg13_lv_pmos[ids]
 meas tran qdac_avg avg branch from=5m to=6m
 let qdac_na = qdac_avg * 1e9
 echo "qdac_na = $&qdac_na"
@@ -61,8 +61,9 @@ let branch = branch + @n.xdut.xcore.xota2_source_diode_p_2.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xcore.xota2_source_diode_n_1.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xcore.xota2_source_diode_n_2.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xcore.xota2_source_z.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota2_source_fold.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xcore.xota2_copy_source.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xcore.xota2_source_fold_1.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xcore.xota2_source_fold_2.nsg13_lv_pmos[ids]
 meas tran ota2_avg avg branch from=5m to=6m
 let ota2_na = ota2_avg * 1e9
 echo "ota2_na = $&ota2_na"
@@ -79,7 +80,8 @@ let branch = branch + @n.xdut.xcore.xota3_source_diode_p_2.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xcore.xota3_source_diode_n_1.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xcore.xota3_source_diode_n_2.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xcore.xota3_source_z.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota3_source_fold.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xcore.xota3_source_fold_1.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xcore.xota3_source_fold_2.nsg13_lv_pmos[ids]
 meas tran ota3_avg avg branch from=5m to=6m
 let ota3_na = ota3_avg * 1e9
 echo "ota3_na = $&ota3_na"
@@ -96,8 +98,9 @@ let branch = branch + @n.xdut.xvddda1.xota.xsource_diode_p_2.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda1.xota.xsource_diode_n_1.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda1.xota.xsource_diode_n_2.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda1.xota.xsource_z.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xvddda1.xota.xsource_fold.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda1.xota.xcopy_source.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xvddda1.xota.xsource_fold_1.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xvddda1.xota.xsource_fold_2.nsg13_lv_pmos[ids]
 meas tran ota1_avg avg branch from=5m to=6m
 let ota1_na = ota1_avg * 1e9
 echo "ota1_na = $&ota1_na"
@@ -114,8 +117,9 @@ let branch = branch + @n.xdut.xvddda4.xota.xsource_diode_p_2.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda4.xota.xsource_diode_n_1.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda4.xota.xsource_diode_n_2.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda4.xota.xsource_z.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xvddda4.xota.xsource_fold.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda4.xota.xcopy_source.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xvddda4.xota.xsource_fold_1.nsg13_lv_pmos[ids]
+let branch = branch + @n.xdut.xvddda4.xota.xsource_fold_2.nsg13_lv_pmos[ids]
 let branch = branch - @n.xdut.xvddda4.xota.xcopy_source_cascode.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda4.xota.xcopy_sink_cascode.nsg13_lv_nmos[ids]
 meas tran ota4_avg avg branch from=5m to=6m

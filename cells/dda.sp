@@ -27,11 +27,15 @@ xfold_bias_2 fold_gate ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.
 xfold_bias_3 fold_gate ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
 xfold_diode fold_gate fold_gate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 30 na
 
-* input pairs, (z, fb) and (p, n)
-xpair_z fold_d z source_a vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=9.16u ps=18.32u $ weak inversion at 30 na, area for 1/f
-xpair_fb fold_o fb source_a vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=9.16u ps=18.32u $ same
-xpair_p fold_d p source_b vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=9.16u ps=18.32u $ same
-xpair_n fold_o n source_b vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=9.16u ps=18.32u $ same
+* input pairs, (z, fb) and (p, n), two units each
+xpair_z_1 fold_d z source_a vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ weak inversion at 30 na, area for 1/f
+xpair_z_2 fold_d z source_a vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xpair_fb_1 fold_o fb source_a vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xpair_fb_2 fold_o fb source_a vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xpair_p_1 fold_d p source_b vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xpair_p_2 fold_d p source_b vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xpair_n_1 fold_o n source_b vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xpair_n_2 fold_o n source_b vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
 
 * fold sources, 90 na: 60 na to the pairs, 30 na down each branch
 xfold_source_d fold_d fold_gate vdd vdd sg13_lv_pmos w=6u l=10u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ three diode units
