@@ -7,8 +7,11 @@ bias cell testbench
 .lib cornerCAP.lib cap_typ
 
 .param vdd=1.2 vagnd=0.6 iref=50n
+* rx is scaled about the res corner's own sheet resistance. .csparam hands the corner's rsh_rhigh and
+* rxscale to the control block, which sets rsh_rhigh to their product with alterparam before the op.
 .param rxscale=1
-.param rsh_rhigh={1360*rxscale}
+.csparam rsh_corner={rsh_rhigh}
+.csparam rx_scale={rxscale}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -36,6 +39,9 @@ but ut 0 v=8.617e-5*(temper+273.15)
 
 .control
 set num_threads=1
+let rsh_scaled = rsh_corner * rx_scale
+alterparam rsh_rhigh = $&rsh_scaled
+reset
 op
 
 let ib = abs(vector(4))
@@ -74,6 +80,7 @@ let vdd_vcp_v = v(vdd) - v(vcp)
 let vbn_v = v(vbn)
 let ib_na = ibworst * 1e9
 let idd_na = -i(vdd) * 1e9
+let unit_na = @n.xbias.xub0.nsg13_hv_nmos[ids] * 1e9
 let idd_own_na = idd_na - 1e9 * (ib[0] + ib[1] + ib[2] + ib[3]) - 1e9 * i(vsref)
 let vds_ut_min = vdsut
 let margin_ut = vdsut - 4.6
@@ -82,6 +89,8 @@ echo "vcp_v = $&vcp_v"
 echo "vdd_vcp_v = $&vdd_vcp_v"
 echo "vbn_v = $&vbn_v"
 echo "ib_na = $&ib_na"
+echo "unit_na = $&unit_na"
+echo "rsh_rhigh_ohm = $&rsh_scaled"
 echo "idd_na = $&idd_na"
 echo "idd_own_na = $&idd_own_na"
 echo "vds_ut_min = $&vds_ut_min"

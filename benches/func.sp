@@ -20,11 +20,13 @@ vclkb clkbs 0 pulse(0 {vdd} 31.25u 10n 10n 31.23u 62.5u)
 rclk clks clk 1k
 rclkb clkbs clkb 1k
 
+* the tones are read over 2.5 to 7.5 ms, one 200 Hz period and 25 of 5 kHz. From its operating point
+* the filter settles with Q/(pi f0), about 0.33 ms, so 2.5 ms leaves more than seven time constants.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2u 20m 0 2u
+tran 2u 7.5m 0 2u
 wrdata func.txt v(lp) v(hp)
 .endc
 .end

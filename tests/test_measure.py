@@ -81,6 +81,29 @@ def test_selectivity_takes_the_worse_output(order):
     assert measure.selectivity_db(*outputs) == pytest.approx(20.0)
 
 
+# trim search tables
+
+@pytest.mark.parametrize("closer", [16, 17])
+def test_trim_takes_the_closer_code(tmp_path, closer):
+    for code in (16, 17):
+        shutil.copy(cases / ("biquad_1k_q1.txt" if code == closer else "biquad_800_q2p5.txt"), tmp_path / f"code{code}.txt")
+    code, f0 = measure.trim_code(tmp_path, 1000)
+    assert code == closer
+    assert f0 == pytest.approx(1000, rel=0.005)
+
+
+def test_trim_without_tables_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no code table"):
+        measure.trim_code(tmp_path, 1000)
+
+
+def test_trim_with_garbled_table_fails(tmp_path, capsys):
+    shutil.copy(cases / "biquad_1k_q1.txt", tmp_path / "code16.txt")
+    shutil.copy(cases / "garbled_ac.txt", tmp_path / "code17.txt")
+    assert measure.main(["trim", str(tmp_path)]) == 1
+    assert "Error" in capsys.readouterr().out
+
+
 # transient
 
 def test_tones_and_selectivity():

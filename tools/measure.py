@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -230,6 +231,21 @@ def q_codes(folder, ratios=(21, 15, 10, 6)):
     return values
 
 
+def trim_code(folder, target):
+    """The code whose f0 lies closest to target, among the codeN.txt tables that a search wrote."""
+    found = []
+    for path in sorted(Path(folder).glob("code*.txt")):
+        match = re.fullmatch(r"code(\d+)\.txt", path.name)
+        if not match or int(match[1]) > 31:
+            raise MeasureError(f"{path}: not a code table")
+        data = read_table(path)
+        f0, _ = peak(column(data, "frequency"), column(data, "v(bp)"))
+        found.append((int(match[1]), f0))
+    if not found:
+        raise MeasureError(f"{folder}: no code table")
+    return closest(found, target)
+
+
 # noise shares
 
 def read_scalars(path):
@@ -317,18 +333,17 @@ def main(argv=None):
             _figures(ac_figures(folder))
         elif arguments.kind == "qcodes":
             _figures(q_codes(folder))
-        elif arguments.kind in ("trim", "qsweep"):
+        elif arguments.kind == "trim":
+            code, f0 = trim_code(folder, arguments.target)
+            _figures({"f0_hz": f0, "code": code})
+        elif arguments.kind == "qsweep":
             found = []
             for code in range(arguments.codes):
                 data = read_table(folder / f"code{code}.txt")
                 found.append((code, *f0_q(column(data, "frequency"), column(data, "v(bp)"))))
-            if arguments.kind == "trim":
-                code, f0 = closest([(code, f0) for code, f0, _ in found], arguments.target)
-                _figures({"f0_hz": f0, "code": code})
-            else:
-                reference = dict((code, q) for code, _, q in found)[16]
-                _figures({"q_change_pct": spread_pct([q for _, _, q in found], reference),
-                          "q_min": min(q for _, _, q in found), "q_max": max(q for _, _, q in found)})
+            reference = dict((code, q) for code, _, q in found)[16]
+            _figures({"q_change_pct": spread_pct([q for _, _, q in found], reference),
+                      "q_min": min(q for _, _, q in found), "q_max": max(q for _, _, q in found)})
         elif arguments.kind == "thd":
             data = read_table(folder / "thd.txt")
             time = column(data, "time")

@@ -48,7 +48,7 @@ def q_codes(folder, target):
 def tones(folder, target):
     table = read_table(folder / "func.txt")
     time = table["time"]
-    window = (time >= 0.015) & (time <= 0.02)
+    window = (time >= 0.0025) & (time <= 0.0075)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for name in ("lp", "hp"):
         axes.plot(time[window] * 1e3, column(table, f"v({name})")[window], label=name.upper(), linewidth=0.8)
