@@ -1,6 +1,6 @@
 * supply current of each block; written by tools/make_supply_branches.py from the cells
 
-.save all @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmcn.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbn.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xip_b4.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b3.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b2.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b1.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b0.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xd4.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd3.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd2.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd1.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd0.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xms_0.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms_1.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms_2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms_3.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm_2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm_3.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm_4.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_0.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_1.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_3.nsg13_lv_pmos[ids] @n.xdut.xqdac.xip_t1.nsg13_hv_pmos[ids] @n.xdut.xqdac.xip_t2.nsg13_hv_pmos[ids] @n.xdut.xqdac.xip_t3.nsg13_hv_pmos[ids] @n.xdut.xqdac.xd1.nsg13_lv_nmos[ids] @n.xdut.xqdac.xd2.nsg13_lv_nmos[ids] @n.xdut.xqdac.xd3.nsg13_lv_nmos[ids] @n.xdut.xqdac.xms_0.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms_1.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms_2.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms_3.nsg13_lv_pmos[ids] @n.xdut.xqdac.xm_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_z.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_copy_source.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_fold_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota2_source_fold_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda2_fold_diode.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda2_fold_source_d.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda2_fold_source_o.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_z.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_fold_1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota3_source_fold_2.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda3_fold_diode.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda3_fold_source_d.nsg13_lv_pmos[ids] @n.xdut.xcore.xdda3_fold_source_o.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_z.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xcopy_source.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_fold_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_fold_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_diode.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_source_d.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_source_o.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_z.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_source.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_fold_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_fold_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_source_cascode.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_sink_cascode.nsg13_lv_nmos[ids] @n.xdut.xvddda4.xdda.xfold_diode.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xdda.xfold_source_d.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xdda.xfold_source_o.nsg13_lv_pmos[ids]
+.save all @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmib4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmcn.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbn.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xip_b4.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b3.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b2.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b1.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xip_b0.nsg13_hv_pmos[ids] @n.xdut.xf0dac.xd4.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd3.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd2.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd1.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xd0.nsg13_lv_nmos[ids] @n.xdut.xf0dac.xms_0.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms_1.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms_2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xms_3.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm_2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm_3.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xm_4.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_0.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_1.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_2.nsg13_lv_pmos[ids] @n.xdut.xf0dac.xmq_3.nsg13_lv_pmos[ids] @n.xdut.xqdac.xip_t1.nsg13_hv_pmos[ids] @n.xdut.xqdac.xip_t2.nsg13_hv_pmos[ids] @n.xdut.xqdac.xip_t3.nsg13_hv_pmos[ids] @n.xdut.xqdac.xd1.nsg13_lv_nmos[ids] @n.xdut.xqdac.xd2.nsg13_lv_nmos[ids] @n.xdut.xqdac.xd3.nsg13_lv_nmos[ids] @n.xdut.xqdac.xms_0.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms_1.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms_2.nsg13_lv_pmos[ids] @n.xdut.xqdac.xms_3.nsg13_lv_pmos[ids] @n.xdut.xqdac.xm_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_z.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xcopy_source.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_fold_1.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xota.xsource_fold_2.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_diode.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_source_d.nsg13_lv_pmos[ids] @n.xdut.xvddda1.xdda.xfold_source_o.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_p_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_p_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_n_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_diode_n_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_z.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_source.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_fold_1.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xsource_fold_2.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_source_cascode.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xota.xcopy_sink_cascode.nsg13_lv_nmos[ids] @n.xdut.xvddda4.xdda.xfold_diode.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xdda.xfold_source_d.nsg13_lv_pmos[ids] @n.xdut.xvddda4.xdda.xfold_source_o.nsg13_lv_pmos[ids]
 
 .control
 let branch = 0 * time
@@ -56,43 +56,6 @@ meas tran qdac_avg avg branch from=5m to=6m
 let qdac_na = qdac_avg * 1e9
 echo "qdac_na = $&qdac_na"
 let branch = 0 * time
-let branch = branch + @n.xdut.xcore.xota2_source_diode_p_1.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota2_source_diode_p_2.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota2_source_diode_n_1.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota2_source_diode_n_2.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota2_source_z.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota2_copy_source.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota2_source_fold_1.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota2_source_fold_2.nsg13_lv_pmos[ids]
-meas tran ota2_avg avg branch from=5m to=6m
-let ota2_na = ota2_avg * 1e9
-echo "ota2_na = $&ota2_na"
-let branch = 0 * time
-let branch = branch + @n.xdut.xcore.xdda2_fold_diode.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xdda2_fold_source_d.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xdda2_fold_source_o.nsg13_lv_pmos[ids]
-meas tran dda2_avg avg branch from=5m to=6m
-let dda2_na = dda2_avg * 1e9
-echo "dda2_na = $&dda2_na"
-let branch = 0 * time
-let branch = branch + @n.xdut.xcore.xota3_source_diode_p_1.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota3_source_diode_p_2.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota3_source_diode_n_1.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota3_source_diode_n_2.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota3_source_z.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota3_source_fold_1.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xota3_source_fold_2.nsg13_lv_pmos[ids]
-meas tran ota3_avg avg branch from=5m to=6m
-let ota3_na = ota3_avg * 1e9
-echo "ota3_na = $&ota3_na"
-let branch = 0 * time
-let branch = branch + @n.xdut.xcore.xdda3_fold_diode.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xdda3_fold_source_d.nsg13_lv_pmos[ids]
-let branch = branch + @n.xdut.xcore.xdda3_fold_source_o.nsg13_lv_pmos[ids]
-meas tran dda3_avg avg branch from=5m to=6m
-let dda3_na = dda3_avg * 1e9
-echo "dda3_na = $&dda3_na"
-let branch = 0 * time
 let branch = branch + @n.xdut.xvddda1.xota.xsource_diode_p_1.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda1.xota.xsource_diode_p_2.nsg13_lv_pmos[ids]
 let branch = branch + @n.xdut.xvddda1.xota.xsource_diode_n_1.nsg13_lv_pmos[ids]
@@ -132,6 +95,6 @@ let branch = branch + @n.xdut.xvddda4.xdda.xfold_source_o.nsg13_lv_pmos[ids]
 meas tran dda4_avg avg branch from=5m to=6m
 let dda4_na = dda4_avg * 1e9
 echo "dda4_na = $&dda4_na"
-let rest_na = (-idd_avg - (bias_avg + f0dac_avg + qdac_avg + ota2_avg + dda2_avg + ota3_avg + dda3_avg + ota1_avg + dda1_avg + ota4_avg + dda4_avg)) * 1e9
-echo "rest_na = $&rest_na"
+let core_and_rest_na = (-idd_avg - (bias_avg + f0dac_avg + qdac_avg + ota1_avg + dda1_avg + ota4_avg + dda4_avg)) * 1e9
+echo "core_and_rest_na = $&core_and_rest_na"
 .endc

@@ -215,3 +215,10 @@ def test_noise_shares_garbled_or_missing():
         measure.noise_shares(cases / "noise_garbled.txt")
     with pytest.raises(measure.MeasureError, match="no such file"):
         measure.noise_shares(cases / "noise_missing.txt")
+
+
+def test_extracted_core_devices_count_as_the_core():
+    assert measure.block_of("n.xdut.xcore.xota2_pair_plus_p_3.nsg13_lv_nmos") == "ota2"
+    assert measure.block_of("n.xdut.xcore.xdda3_tail_a_1.nsg13_hv_nmos") == "dda3"
+    assert measure.block_of("n.xdut.xcore.x16.nsg13_lv_nmos") == "core"
+    assert measure.block_of("n.xdut.xvddda4.xota.xpair_center_p.nsg13_lv_nmos") == "ota4"

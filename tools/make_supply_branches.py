@@ -20,6 +20,10 @@ KIT = {"sg13_lv_nmos": "n", "sg13_hv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_p
 TOP_INSTANCE = "xdut"
 SUPPLY = "vdd"
 
+# the drawn core runs as its extracted netlist, whose devices are renumbered, so its current is the
+# total less every other block's
+DRAWN_INSTANCES = {"xcore"}
+
 
 def subcircuits():
     found = {}
@@ -59,7 +63,7 @@ def main():
     ports = library["biquad"][0]
     branches = {}
     for device_path, polarity, drain, source in devices(library, "biquad", {port: port for port in ports}, TOP_INSTANCE):
-        if SUPPLY not in (drain, source):
+        if SUPPLY not in (drain, source) or device_path.split(".")[2] in DRAWN_INSTANCES:
             continue
         sign = 1 if (polarity == "n") == (drain == SUPPLY) else -1
         branches.setdefault(block_of(device_path), []).append((device_path, sign))
@@ -75,8 +79,8 @@ def main():
         lines.append(f"let {name}_na = {name}_avg * 1e9")
         lines.append(f'echo "{name}_na = $&{name}_na"')
     total = " + ".join(f"{name}_avg" for name in branches)
-    lines.append(f"let rest_na = (-idd_avg - ({total})) * 1e9")
-    lines.append('echo "rest_na = $&rest_na"')
+    lines.append(f"let core_and_rest_na = (-idd_avg - ({total})) * 1e9")
+    lines.append('echo "core_and_rest_na = $&core_and_rest_na"')
     lines.append(".endc")
     write_or_check(target, "\n".join(lines) + "\n", "tools/make_supply_branches.py", "the cells")
 

@@ -275,6 +275,9 @@ def read_scalars(path):
     return values
 
 
+CORE_PARTS = ("ota2", "ota3", "dda2", "dda3")
+
+
 def block_of(path):
     """The block of the biquad (bias, ota2, dda4, ...) that an instance path lies in; bench outside it."""
     parts = path.split(".")
@@ -285,7 +288,9 @@ def block_of(path):
         return "top"
     block = below[0]
     if block == "xcore":
-        return below[1].split("_")[0][1:]
+        # the extracted core numbers its devices (x16), so its parts can't be told apart
+        part = below[1].split("_")[0][1:]
+        return part if part in CORE_PARTS else "core"
     if block in ("xvddda1", "xvddda4") and len(below) > 2:
         return below[1][1:] + block[-1]
     return block[1:]
