@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells cases main crossings layout generated test signoff check clean
+.PHONY: all cells cases main crossings layout rules generated test signoff check clean
 
 all: cells
 
@@ -15,6 +15,10 @@ cells/vddda23.sp: cells/ota.sp cells/dda.sp tools/make_vddda23.py
 
 layout: cells/vddda23.sp
 	$(PYTHON) tools/draw_vddda23.py
+
+# own measure of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) tools/layout_rules.py build/gds/vddda23.gds vddda23 --judge
 
 benches/supply_branches.sp: cells/*.sp tools/make_supply_branches.py
 	$(PYTHON) tools/make_supply_branches.py
@@ -48,7 +52,7 @@ test: generated
 signoff: cells layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit $$?; done
 
-check: test signoff
+check: test rules signoff
 
 clean:
 	rm -rf build
