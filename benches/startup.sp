@@ -15,11 +15,12 @@ vin src 0 dc {vagnd}
 vclk clk 0 pwl(0 0 10u {vdd})
 vclkb clkb 0 0
 
+* largest step 1 us: with 2 us the schematic stopped at the reference pin at slow
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2u 10m 0 2u uic
+tran 2u 10m 0 1u uic
 let idd = -i(vsup)
 wrdata startup.txt v(lp) v(bp) v(hp) v(notch) idd
 .endc

@@ -15,9 +15,10 @@ vin src 0 dc {vagnd}
 vclk clk 0 pwl(0 0 10u {vdd})
 vclkb clkb 0 0
 
+* largest step 1 us: with 2 us the schematic stopped at the reference pin at slow
 .control
 set num_threads=1
-tran 2u 6m 0 2u uic
+tran 2u 6m 0 1u uic
 meas tran idd_avg avg i(vsup) from=5m to=6m
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"

@@ -62,6 +62,9 @@ f0_fixed_code_drift, which is missed at tt as well, because a code chosen once d
 temperature. For the same reason f0 at code 16 is lowest at ff_wcs, where the hot die and the largest
 MIM capacitance both lower it, and highest at ss_bcs. The trimmed f0 is the binding row.
 
+Because ``signoff/biquad.toml`` takes the layout of vddda23, the ac, stab and trim benches run the
+extracted core at the crossings too, and the block benches run their own schematic cells.
+
 A row that a block misses at a crossing is either mended in the cell, with the crossing kept as a
 row of the configuration, or listed in ``signoff/pending``.
 
@@ -70,7 +73,7 @@ Results
 
 .. The table below is written by tools/crossings_table.py, which make crossings runs.
 
-The run of 2026-12-25 (UTC) used the cells of commit 74f2e3a, with uncommitted changes to bias.sp, biquad.sp, dda.sp, f0dac.sp, ota.sp, qdac.sp, qdec.sp, vddda23.sp (netlist fingerprint 095ce690e2a1).
+The run of 2026-12-25 (UTC) used the cells of commit 69e80ea (netlist fingerprint b1feedc760b1).
 
 .. list-table::
    :header-rows: 1
@@ -83,34 +86,34 @@ The run of 2026-12-25 (UTC) used the cells of commit 74f2e3a, with uncommitted c
      - ff_wcs
    * - f0_trimmed (trim)
      - at least 960, at most 1040 Hz
-     - 1009.4
-     - 1005.2
-     - 1017.1
-     - 992.48
+     - 1003.1
+     - 1000
+     - 1010.7
+     - 1011.8
    * - q_nominal (ac)
      - at least 0.75, at most 1.25
-     - 1.0129
-     - 1.0115
-     - 1.0175
-     - 1.0069
+     - 1.0173
+     - 1.015
+     - 1.0218
+     - 1.011
    * - lp_gain_100hz (ac)
      - at least -0.5, at most 0.5 dB
-     - 0.041387
-     - 0.045111
-     - 0.031417
-     - 0.058196
+     - 0.043189
+     - 0.045834
+     - 0.032021
+     - 0.061433
    * - f0_code16 (ac, stretch)
      - at least 800, at most 1200 Hz
-     - 950.61
-     - 975.04
-     - 1160.8
-     - 795.47 (missed)
+     - 944.65
+     - 969.96
+     - 1153.4
+     - 791.36 (missed)
    * - stability (stab)
      - at least 55 deg
-     - 67.209
-     - 69.972
-     - 66.96
-     - 70.223
+     - 69.957
+     - 72.11
+     - 69.734
+     - 72.346
    * - ota_gmro (ota)
      - at least 100
      - 10580
@@ -149,40 +152,40 @@ The run of 2026-12-25 (UTC) used the cells of commit 74f2e3a, with uncommitted c
      - 4.2419
    * - notch_null (ac)
      - at most -20 dB
-     - -31.093
-     - -33.053
-     - -30.746
-     - -32.988
+     - -29.86
+     - -30.423
+     - -32.344
+     - -31.035
    * - notch_pass_low (ac)
      - at least -1, at most 1 dB
-     - -0.05585
-     - -0.047295
-     - -0.033762
-     - -0.080847
+     - -0.055303
+     - -0.04753
+     - -0.033976
+     - -0.079109
    * - notch_pass_high (ac)
      - at least -1, at most 1 dB
-     - -0.4029
-     - -0.33992
-     - -0.26132
-     - -0.53688
+     - -0.47724
+     - -0.39249
+     - -0.30859
+     - -0.61711
    * - bp_peak (ac)
      - at least 0.9, at most 1.1
-     - 0.99642
-     - 0.99766
-     - 0.99716
-     - 0.99676
+     - 0.9956
+     - 0.9969
+     - 0.99618
+     - 0.99614
    * - q_ratios (ac)
      - at most 5 %
-     - 1.5035
-     - 1.3341
-     - 1.5493
-     - 0.98902
+     - 2.163
+     - 1.8475
+     - 2.1702
+     - 1.5916
    * - f0_fixed_code_drift (ac, stretch)
      - at least 960, at most 1040 Hz
-     - 1180.8 at temp=0 (missed)
-     - 785.06 at temp=70 (missed)
-     - 1160.8 at temp=0 (missed)
-     - 795.47 at temp=70 (missed)
+     - 1173.4 at temp=0 (missed)
+     - 780.95 at temp=70 (missed)
+     - 1153.4 at temp=0 (missed)
+     - 791.36 at temp=70 (missed)
 
 Every binding row is met at every crossing.
 Stretch rows not met: f0_code16 at ff_wcs, f0_fixed_code_drift at every crossing.

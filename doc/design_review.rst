@@ -127,3 +127,62 @@ Second review
        limits, and only that setting is simulated.
      - The ac bench sweeps all four q codes.
      - Own row q_ratios (each Q against the Q = 1 setting, 21:15:10:6 within 5%).
+
+Review of the first cut on transistors
+--------------------------------------
+
+The whole circuit of the first cut was run at the crossings of the ranges, over the 20-seed
+mismatch set at every corner, and by an independent fit of its AC, THD and noise outputs. No
+binding row failed. The cases below were found, and the design now carries their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 15
+     - major
+     - The notch fails under mismatch: -13.1 dB at f0 in one seed, and NOTCH at 10 kHz leaves
+       +-1 dB in three to four seeds a corner. The ratio of OTA2's copy gm to OTA4's gm spans 0.907
+       to 1.171, and the copy outputs of OTA1 and OTA2 differ from their main outputs by up to
+       8.7%.
+     - The OTAs' currents are matched at the cause: tail units of 100 um2, triplet units of 4 um by
+       4 um, a 2:1 NMOS output mirror with 7 um units, and f0 DAC outputs four times larger
+       (Design failures, Notch lost under mismatch).
+     - Own rows notch_null_mismatch, notch_pass_low_mismatch and notch_pass_high_mismatch over the
+       20 seeds at every corner, and ota_copy_match (bench ota, 20 seeds at every corner).
+   * - 16
+     - major
+     - The mismatch rows hold tt alone, while the specification asks for every corner and the
+       mismatch set. A trim over 32 codes costs about 2 CPU minutes a seed.
+     - Own rows for f0 at the best code and for Q over the 20 seeds at slow and fast. The trim deck
+       predicts the code from f0 at code 16 and runs only the codes that decide.
+     - f0_trimmed_mismatch_corners and q_nominal_mismatch_corners (benches trim and ac).
+   * - 17
+     - minor
+     - The crossings of the ranges were not run in the project, and the bias bench set the sheet
+       resistance of Rx itself, so the res corner never reached Rx.
+     - The crossings are run by a make target and recorded. The bias bench scales each corner's own
+       sheet resistance by 0.68 and 1.33.
+     - ``make crossings`` with its table (Crossings of the ranges), row bias_rx_span.
+   * - 18
+     - minor
+     - The large-signal range at f0 is 15 dB below that at 200 Hz: 1% LP THD at 466 mV peak input
+       at 200 Hz, at 95 mV at 1 kHz.
+     - Stated in the datasheet with the range sweep. A wider OTA linear range is a later
+       improvement.
+     - Not built yet: the range sweep and the datasheet stand on the pending list.
+   * - 19
+     - minor
+     - The bias comment gives 5 nA DAC units while the f0 DAC prints 40 nA an output at code 16
+       through a quarter mirror. The DAC netlists repeat one comment on every unit, and the main
+       job takes over four minutes.
+     - Code 16 sets bit 4, so 32 units of 5 nA (160 nA) flow and a quarter of that reaches each
+       output. The comments now say so, and the bias bench prints the unit current. The DAC
+       netlists are typed by tools/make_dacs.py with one comment a group. The main job runs only
+       to the end of its measurement window.
+     - Bench bias (unit_na), bench f0dac, and the time of ``make main``.

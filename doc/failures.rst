@@ -73,3 +73,41 @@ OSDI transistors the device's own total came out far above the rss of its source
 23 uV for one fold source of DDA3), so block shares summed from device totals exceeded the output
 noise. The shares are now summed from the single sources, whose rss equals onoise_total, and the
 measurement fails where they don't agree within 1%.
+
+Notch lost under mismatch
+-------------------------
+
+Over the 20-seed mismatch set the notch of the first cut reached only -13.1 dB at f0 in one seed,
+and NOTCH at 10 kHz left +-1 dB in three to four seeds a corner. Both follow from the ratio of
+OTA2's copy gm to OTA4's gm, which sets the HP gain and places the null at f0 sqrt(gm4/gm2), and
+from OTA1's and OTA2's copy outputs against their main outputs. A short deck of the bias, the f0
+DAC and three OTAs, with the mismatch of one group of devices switched on at a time, gave the
+spread of that ratio as 6.4% (one sigma, 20 seeds), made up of the OTA tails (2.9%), the input
+triplet (2.8%), the NMOS output mirror (2.5%), the f0 DAC outputs (0.9%) and the PMOS mirrors
+(0.8%). The HV devices of the nA mirrors have twice the threshold mismatch of LV ones, and LV NMOS
+can't stand in for them, since an LV NMOS of W = 1 um and L = 10 um leaks 1.2 nA at fast.
+
+The first attempt made the tail units 20 um by 10 um (two fingers), the triplet units 4 um by
+4 um and the f0 DAC output devices four times larger: 3.3% over 60 seeds. The second added a 2:1
+NMOS output mirror, with two diode units at twice the current, so that its gate pole rose and the
+units could grow to 7 um: 2.9% over 60 seeds, with the OTA's output pole at 153 kHz and 9.6 nA more
+per OTA. Any further area in the output mirrors lowers that pole, which the Q ratios can't afford.
+The notch rows over the 20 seeds then read, on the schematic: null -20.5 dB worst at tt, -21.8 dB
+at slow and -22.8 dB at fast, NOTCH at 10 kHz -0.69 dB worst (runs of the ac bench with 20 samples
+at each corner, before the layout).
+
+Z pole lowered by the larger triplet
+------------------------------------
+
+The 4 um by 4 um triplet units add about 0.4 pF of gate capacitance at Z through OTA4's inputs.
+The Z pole fell and NOTCH at 10 kHz read -0.43 dB at tt (it was -0.32 dB). The cmim at Z went
+from 0.5 to 0.4 pF, which brought NOTCH at 10 kHz back to -0.35 dB and left the OTA4 loop with
+68.7 degrees of phase margin at tt and 67.1 at fast (was 75.0).
+
+Power-up stopped again at the reference pin
+-------------------------------------------
+
+With the matched OTAs, the startup transient of the schematic stopped at slow near 98 us, with the
+time step collapsing at the reference pin, while the extracted core passed. A largest step of
+1 us, in place of 2 us, passes at every corner on both netlists (settling 1.98 ms at slow on the
+schematic). The startup and supply benches now use it.
