@@ -1,54 +1,54 @@
 .subckt ota inp inn z zc itail vcn vcp vdd vss
 
-* tail reference, eight units of 100 um2 each; hv against leakage at fast, area for matching
-xtail_diode_1 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_diode_2 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_diode_3 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_diode_4 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_diode_5 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_diode_6 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_diode_7 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_diode_8 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+* tail reference, eight units of 400 um2 each; hv against leakage at fast, area for matching
+xtail_diode_1 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_diode_2 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_diode_3 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_diode_4 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_diode_5 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_diode_6 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_diode_7 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_diode_8 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
 
 * tails split 2:3:3
-xtail_center_1 source_center itail vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
-xtail_center_2 source_center itail vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
-xtail_plus_1 source_plus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_plus_2 source_plus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_plus_3 source_plus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_minus_1 source_minus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_minus_2 source_minus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xtail_minus_3 source_minus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_center_1 source_center itail vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
+xtail_center_2 source_center itail vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u
+xtail_plus_1 source_plus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_plus_2 source_plus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_plus_3 source_plus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_minus_1 source_minus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_minus_2 source_minus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xtail_minus_3 source_minus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
 
-* input triplet, 4u x 4u units: w/l 1 keeps ic below 0.1 at 82 na, area for offset and 1/f
-xpair_center_p drain_p inp source_center vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_center_n drain_n inn source_center vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* input triplet, 5u x 5u units: w/l 1 keeps ic below 0.1 at 82 na, area for offset and 1/f
+xpair_center_p drain_p inp source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_center_n drain_n inn source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 
 * plus pair, ten units on inp: offset n ut ln 10
-xpair_plus_p_1 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_p_2 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_p_3 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_p_4 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_p_5 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_p_6 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_p_7 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_p_8 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_p_9 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_p_10 drain_p inp source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_plus_n drain_n inn source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpair_plus_p_1 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_p_2 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_p_3 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_p_4 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_p_5 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_p_6 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_p_7 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_p_8 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_p_9 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_p_10 drain_p inp source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_plus_n drain_n inn source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 
 * minus pair, ten units on inn
-xpair_minus_p drain_p inp source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_1 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_2 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_3 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_4 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_5 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_6 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_7 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_8 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_9 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpair_minus_n_10 drain_n inn source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpair_minus_p drain_p inp source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_1 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_2 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_3 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_4 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_5 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_6 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_7 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_8 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_9 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xpair_minus_n_10 drain_n inn source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 
 * pmos mirrors: z and copy get half of each side, the fold gets all of drain_n
 xsource_diode_p_1 drain_p drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u $ area for 1/f, pole above 150 khz

@@ -3,46 +3,46 @@
 .subckt vddda23 in x y zc2 bp lp fb2 fb3 itail2 itail3 ibias2 ibias3 agnd vcn vcp vdd vss
 
 * ota2
-xota2_tail_diode_1 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_diode_2 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_diode_3 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_diode_4 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_diode_5 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_diode_6 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_diode_7 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_diode_8 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_center_1 ota2_source_center itail2 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
-xota2_tail_center_2 ota2_source_center itail2 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
-xota2_tail_plus_1 ota2_source_plus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_plus_2 ota2_source_plus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_plus_3 ota2_source_plus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_minus_1 ota2_source_minus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_minus_2 ota2_source_minus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_tail_minus_3 ota2_source_minus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota2_pair_center_p ota2_drain_p in ota2_source_center vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_center_n ota2_drain_n y ota2_source_center vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_1 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_2 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_3 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_4 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_5 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_6 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_7 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_8 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_9 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_p_10 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_plus_n ota2_drain_n y ota2_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_p ota2_drain_p in ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_1 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_2 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_3 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_4 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_5 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_6 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_7 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_8 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_9 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota2_pair_minus_n_10 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xota2_tail_diode_1 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_diode_2 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_diode_3 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_diode_4 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_diode_5 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_diode_6 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_diode_7 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_diode_8 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_center_1 ota2_source_center itail2 vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
+xota2_tail_center_2 ota2_source_center itail2 vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u
+xota2_tail_plus_1 ota2_source_plus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_plus_2 ota2_source_plus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_plus_3 ota2_source_plus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_minus_1 ota2_source_minus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_minus_2 ota2_source_minus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_minus_3 ota2_source_minus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_pair_center_p ota2_drain_p in ota2_source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_center_n ota2_drain_n y ota2_source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_1 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_2 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_3 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_4 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_5 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_6 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_7 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_8 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_9 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_p_10 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_plus_n ota2_drain_n y ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_p ota2_drain_p in ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_1 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_2 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_3 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_4 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_5 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_6 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_7 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_8 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_9 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota2_pair_minus_n_10 ota2_drain_n y ota2_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 xota2_source_diode_p_1 ota2_drain_p ota2_drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u $ area for 1/f, pole above 150 khz
 xota2_source_diode_p_2 ota2_drain_p ota2_drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
 xota2_source_diode_n_1 ota2_drain_n ota2_drain_n vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
@@ -103,46 +103,46 @@ xdda2_cascode_n_o bp vcn dda2_sink_o vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as
 xdda2_cw bp vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * ota3
-xota3_tail_diode_1 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_diode_2 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_diode_3 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_diode_4 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_diode_5 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_diode_6 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_diode_7 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_diode_8 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_center_1 ota3_source_center itail3 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
-xota3_tail_center_2 ota3_source_center itail3 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
-xota3_tail_plus_1 ota3_source_plus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_plus_2 ota3_source_plus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_plus_3 ota3_source_plus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_minus_1 ota3_source_minus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_minus_2 ota3_source_minus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_tail_minus_3 ota3_source_minus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
-xota3_pair_center_p ota3_drain_p x ota3_source_center vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_center_n ota3_drain_n agnd ota3_source_center vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_1 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_2 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_3 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_4 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_5 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_6 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_7 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_8 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_9 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_p_10 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_plus_n ota3_drain_n agnd ota3_source_plus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_p ota3_drain_p x ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_1 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_2 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_3 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_4 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_5 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_6 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_7 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_8 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_9 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xota3_pair_minus_n_10 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xota3_tail_diode_1 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_diode_2 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_diode_3 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_diode_4 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_diode_5 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_diode_6 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_diode_7 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_diode_8 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_center_1 ota3_source_center itail3 vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
+xota3_tail_center_2 ota3_source_center itail3 vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u
+xota3_tail_plus_1 ota3_source_plus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_plus_2 ota3_source_plus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_plus_3 ota3_source_plus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_minus_1 ota3_source_minus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_minus_2 ota3_source_minus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_minus_3 ota3_source_minus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_pair_center_p ota3_drain_p x ota3_source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_center_n ota3_drain_n agnd ota3_source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_1 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_2 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_3 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_4 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_5 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_6 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_7 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_8 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_9 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_p_10 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_plus_n ota3_drain_n agnd ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_p ota3_drain_p x ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_1 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_2 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_3 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_4 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_5 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_6 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_7 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_8 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_9 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xota3_pair_minus_n_10 ota3_drain_n agnd ota3_source_minus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 xota3_source_diode_p_1 ota3_drain_p ota3_drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u $ area for 1/f, pole above 150 khz
 xota3_source_diode_p_2 ota3_drain_p ota3_drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
 xota3_source_diode_n_1 ota3_drain_n ota3_drain_n vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u

@@ -94,7 +94,17 @@ units could grow to 7 um: 2.9% over 60 seeds, with the OTA's output pole at 153 
 per OTA. Any further area in the output mirrors lowers that pole, which the Q ratios can't afford.
 The notch rows over the 20 seeds then read, on the schematic: null -20.5 dB worst at tt, -21.8 dB
 at slow and -22.8 dB at fast, NOTCH at 10 kHz -0.69 dB worst (runs of the ac bench with 20 samples
-at each corner, before the layout).
+at each corner, before the layout). With the extracted core the null read -19.95 dB in one seed at
+slow (the first whole run on a clean clone), so the row failed.
+
+The third attempt made the tail units 40 um by 10 um (four fingers) and the triplet units 5 um by
+5 um: 2.4% over 60 seeds, with the output pole unchanged at 154 kHz. Wider NMOS mirror units gave
+2.2% but moved that pole to 140 kHz, so they were left out. The larger triplet adds gate capacitance
+at Z, and the cmim at Z went down to 0.22 pF. Z's pole, which is also the crossover of the OTA4
+loop, sets both the null of the nominal circuit (about -31 dB, a quadrature term f0/fz) and the
+loop's phase margin (62 degrees at fast), so it can't move much either way. With the extracted core
+the null then reads -21.1 dB worst over the 60 runs and NOTCH at 10 kHz -0.76 dB worst (a run of
+the ac bench with 20 samples at every corner, before the whole run).
 
 Z pole lowered by the larger triplet
 ------------------------------------
@@ -102,7 +112,9 @@ Z pole lowered by the larger triplet
 The 4 um by 4 um triplet units add about 0.4 pF of gate capacitance at Z through OTA4's inputs.
 The Z pole fell and NOTCH at 10 kHz read -0.43 dB at tt (it was -0.32 dB). The cmim at Z went
 from 0.5 to 0.4 pF, which brought NOTCH at 10 kHz back to -0.35 dB and left the OTA4 loop with
-68.7 degrees of phase margin at tt and 67.1 at fast (was 75.0).
+68.7 degrees of phase margin at tt and 67.1 at fast (was 75.0). With the 5 um units of the third
+attempt the cmim is 0.22 pF. A 0.15 pF cmim left 56.8 degrees at fast, and 0.3 pF put NOTCH at
+10 kHz at -0.52 dB at fast.
 
 Power-up stopped again at the reference pin
 -------------------------------------------
