@@ -21,11 +21,18 @@ set wr_singlescale
 set wr_vecnames
 ac dec 100 10 100k
 wrdata ac.txt v(lp) v(bp) v(hp) v(notch)
-foreach q 0 1 2 3
-  alterparam qcode=$q
-  reset
+
+* each q code by its source values alone, so that the operating point starts from the last one;
+* after alterparam and reset it was lost in one mismatch sample at q = 3
+let supply = @vsup[dc]
+set supply = $&supply
+foreach setting 0 1 2 3
+  let high = floor($setting / 2) * $supply
+  let low = ($setting - 2 * floor($setting / 2)) * $supply
+  alter @vq1[dc] = $&high
+  alter @vq0[dc] = $&low
   ac dec 100 10 100k
-  set file = ac_q{$q}.txt
+  set file = ac_q{$setting}.txt
   wrdata $file v(bp)
 end
 .endc

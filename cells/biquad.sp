@@ -27,7 +27,7 @@ xc1 x vss cap_cmim w=126.5u l=126.5u
 xc2 y vss cap_cmim w=126.5u l=126.5u
 
 * phase margin of the ota4 follower loop at z
-xcz z vss cap_cmim w=12.1u l=12.1u $ 0.22 pF; the gates of ota4 add about 0.6 pF
+xcz z vss cap_cmim w=13.2u l=13.2u $ 0.26 pF; the gates of ota4 add about 0.6 pF
 
 * estimated wire loads of the long nets
 cwx x vss 40f

@@ -100,11 +100,12 @@ slow (the first whole run on a clean clone), so the row failed.
 The third attempt made the tail units 40 um by 10 um (four fingers) and the triplet units 5 um by
 5 um: 2.4% over 60 seeds, with the output pole unchanged at 154 kHz. Wider NMOS mirror units gave
 2.2% but moved that pole to 140 kHz, so they were left out. The larger triplet adds gate capacitance
-at Z, and the cmim at Z went down to 0.22 pF. Z's pole, which is also the crossover of the OTA4
-loop, sets both the null of the nominal circuit (about -31 dB, a quadrature term f0/fz) and the
-loop's phase margin (62 degrees at fast), so it can't move much either way. With the extracted core
-the null then reads -21.1 dB worst over the 60 runs and NOTCH at 10 kHz -0.76 dB worst (a run of
-the ac bench with 20 samples at every corner, before the whole run).
+at Z, and the cmim at Z went down to 0.26 pF. Z's pole, which is also the crossover of the OTA4
+loop, sets both the null of the nominal circuit (about -30 dB, a quadrature term f0/fz) and the
+loop's phase margin (59.7 degrees at fast on the schematic, 64.2 with the extracted core), so it
+can't move much either way. With the extracted core the null then reads -21.05 dB worst over the 60
+runs and NOTCH at 10 kHz -0.80 dB worst (a run of the ac and stab benches with 20 samples at every
+corner, before the whole run).
 
 Z pole lowered by the larger triplet
 ------------------------------------
@@ -113,8 +114,9 @@ The 4 um by 4 um triplet units add about 0.4 pF of gate capacitance at Z through
 The Z pole fell and NOTCH at 10 kHz read -0.43 dB at tt (it was -0.32 dB). The cmim at Z went
 from 0.5 to 0.4 pF, which brought NOTCH at 10 kHz back to -0.35 dB and left the OTA4 loop with
 68.7 degrees of phase margin at tt and 67.1 at fast (was 75.0). With the 5 um units of the third
-attempt the cmim is 0.22 pF. A 0.15 pF cmim left 56.8 degrees at fast, and 0.3 pF put NOTCH at
-10 kHz at -0.52 dB at fast.
+attempt the cmim is 0.26 pF. With the extracted core, 0.15 pF left 56.8 degrees at fast and 0.3 pF
+put NOTCH at 10 kHz at -0.52 dB at fast. 0.22 pF left the schematic 56.5 degrees at fast, too close
+to the limit for a netlist with less wiring than the drawn one.
 
 Power-up stopped again at the reference pin
 -------------------------------------------
@@ -123,3 +125,13 @@ With the matched OTAs, the startup transient of the schematic stopped at slow ne
 time step collapsing at the reference pin, while the extracted core passed. A largest step of
 1 us, in place of 2 us, passes at every corner on both netlists (settling 1.98 ms at slow on the
 schematic). The startup and supply benches now use it.
+
+Operating point lost at one Q code
+----------------------------------
+
+In one mismatch sample of the schematic at tt the ac bench lost its operating point at the
+Q = 2.5 setting: gmin and source stepping failed and the transient fallback settled with the
+filter dead, so the band-pass peak lay at the end of the sweep. The bench set each Q code by
+alterparam and reset, which starts every operating point from the nodesets. It now changes the two
+Q code sources alone, so each operating point starts from the last one, and the same sample gives
+Q = 2.64 at that setting.
