@@ -2,7 +2,7 @@
 .include ../cells/biquad.sp
 .include sampler.sp
 
-.param code=16 qcode=1 tcode=20u preset=0
+.param code=16 qcode=1 tcode=20u preset=0 reframp=0
 .param f4bit={floor(code/16)}
 .param f3bit={floor(code/8)-2*floor(code/16)}
 .param f2bit={floor(code/4)-2*floor(code/8)}
@@ -17,11 +17,13 @@ xdut vdd 0 agnd iref in lp bp hp notch f4 f3 f2 f1 f0 q1 q0 biquad
 .nodeset v(xdut.vbn)=0.5 v(xdut.vcn)=0.39 v(xdut.vcp)=0.65
 .nodeset v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.z)=0.6 v(lp)=0.6 v(bp)=0.6 v(hp)=0.6 v(notch)=0.6
 
-* reference sunk through a mirror, so the pin stays above ground while the supply ramps;
-* its set current comes from ground, so the supply current is the ip's alone
-iset 0 irefgate {iref}
+* reference sunk through a mirror and 100 kohm of routing, so the pin stays above ground while
+* the supply ramps; its set current comes from ground, so the supply current is the ip's alone;
+* reframp = 1 brings it up with the supply, as the chip's reference does
+iset 0 irefgate dc {iref} pwl(0 {iref*(1-reframp)} 10u {iref})
 xirefdiode irefgate irefgate 0 0 sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xirefsink iref irefgate 0 0 sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xirefsink irefsink irefgate 0 0 sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+rirefroute irefsink iref 100k
 vagnd agnds 0 {vagnd}
 ragnd agnds agnd 1k
 

@@ -15,7 +15,9 @@ vin src 0 dc {vagnd}
 vclk clk 0 pwl(0 0 10u {vdd})
 vclkb clkb 0 0
 
-* largest step 1 us: with 2 us the schematic stopped at the reference pin at slow
+* largest step 1 us and the reference ramped with the supply: with a 2 us step, or a reference
+* present before the supply, the schematic stopped at the reference pin at slow
+.param reframp=1
 .control
 set num_threads=1
 set wr_singlescale

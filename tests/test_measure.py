@@ -222,3 +222,28 @@ def test_extracted_core_devices_count_as_the_core():
     assert measure.block_of("n.xdut.xcore.xdda3_tail_a_1.nsg13_hv_nmos") == "dda3"
     assert measure.block_of("n.xdut.xcore.x16.nsg13_lv_nmos") == "core"
     assert measure.block_of("n.xdut.xvddda4.xota.xpair_center_p.nsg13_lv_nmos") == "ota4"
+
+
+def write_startup(folder, stop):
+    time = np.linspace(0, stop, 2001)
+    settled = 0.6 + 0.5 * np.exp(-time / 2e-4)
+    idd = 2.2e-6 * (1 - np.exp(-time / 1e-4))
+    rows = ["time v(lp) v(bp) v(hp) v(notch) idd"]
+    rows += [" ".join(f"{value:.9e}" for value in (t, v, v, v, v, i)) for t, v, i in zip(time, settled, idd)]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_startup_settles_where_the_band_is_reached(tmp_path, capsys):
+    write_startup(tmp_path, 0.01)
+    assert measure.main(["startup", str(tmp_path), "--stop", "0.01"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # 0.5 V decays into 30 mV after 2e-4 ln(0.5 / 0.03) = 0.563 ms
+    assert float(printed["settle_ms"]) == pytest.approx(0.563, abs=0.01)
+
+
+@pytest.mark.parametrize("stop", [None, "0.02"])
+def test_startup_cut_short_or_without_end_fails(tmp_path, capsys, stop):
+    write_startup(tmp_path, 0.01)
+    arguments = ["startup", str(tmp_path)] + (["--stop", stop] if stop else [])
+    assert measure.main(arguments) == 1
+    assert "measure failed" in capsys.readouterr().out

@@ -329,6 +329,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0)
     parser.add_argument("--periods", type=int, default=4)
     parser.add_argument("--amplitude", type=float, default=0.05)
+    parser.add_argument("--stop", type=float, help="end time that a transient must reach (startup)")
     parser.add_argument("--codes", type=int, default=32)
     parser.add_argument("--target", type=float, default=1000.0)
     arguments = parser.parse_args(argv)
@@ -382,6 +383,9 @@ def main(argv=None):
         elif arguments.kind == "startup":
             data = read_table(folder / "startup.txt")
             time = column(data, "time")
+            # a transient that stopped early still leaves a table
+            if arguments.stop is None or time[-1] < arguments.stop * (1 - 1e-9):
+                raise MeasureError(f"the run ends at {time[-1]:.4g} s, short of --stop")
             times = [settle_time(time, column(data, f"v({out})"), 0.030) for out in ("lp", "bp", "hp", "notch")]
             times.append(settle_time(time, column(data, "idd"), 0.05, relative=True))
             _figures({"settle_ms": 1e3 * worst(times), "idd_final_ua": 1e6 * float(column(data, "idd")[-1])})
