@@ -73,7 +73,7 @@ Results
 
 .. The table below is written by tools/crossings_table.py, which make crossings runs.
 
-The run of 2026-12-25 (UTC) used the cells of commit 69e80ea (netlist fingerprint b1feedc760b1).
+The run of 2026-12-25 (UTC) used the cells of commit df2ab9d (netlist fingerprint 2af25cedd07a).
 
 .. list-table::
    :header-rows: 1
@@ -86,40 +86,40 @@ The run of 2026-12-25 (UTC) used the cells of commit 69e80ea (netlist fingerprin
      - ff_wcs
    * - f0_trimmed (trim)
      - at least 960, at most 1040 Hz
+     - 996
+     - 993.91
      - 1003.1
-     - 1000
-     - 1010.7
-     - 1011.8
+     - 1006
    * - q_nominal (ac)
      - at least 0.75, at most 1.25
-     - 1.0173
-     - 1.015
-     - 1.0218
-     - 1.011
+     - 1.0192
+     - 1.0165
+     - 1.0237
+     - 1.0122
    * - lp_gain_100hz (ac)
      - at least -0.5, at most 0.5 dB
-     - 0.043189
-     - 0.045834
-     - 0.032021
-     - 0.061433
+     - 0.043659
+     - 0.046516
+     - 0.032622
+     - 0.061345
    * - f0_code16 (ac, stretch)
      - at least 800, at most 1200 Hz
-     - 944.65
-     - 969.96
-     - 1153.4
-     - 791.36 (missed)
+     - 937.99
+     - 964.03
+     - 1144.8
+     - 786.86 (missed)
    * - stability (stab)
      - at least 55 deg
-     - 69.957
-     - 72.11
-     - 69.734
-     - 72.346
+     - 64.24
+     - 66.53
+     - 63.968
+     - 66.835
    * - ota_gmro (ota)
      - at least 100
-     - 10580
-     - 40802
-     - 38446
-     - 12863
+     - 10616
+     - 40859
+     - 38520
+     - 12893
    * - dda_error (dda)
      - at most 1 %
      - 0.37059
@@ -152,40 +152,40 @@ The run of 2026-12-25 (UTC) used the cells of commit 69e80ea (netlist fingerprin
      - 4.2419
    * - notch_null (ac)
      - at most -20 dB
-     - -29.86
-     - -30.423
-     - -32.344
-     - -31.035
+     - -31.227
+     - -30.914
+     - -31.272
+     - -29.702
    * - notch_pass_low (ac)
      - at least -1, at most 1 dB
-     - -0.055303
-     - -0.04753
-     - -0.033976
-     - -0.079109
+     - -0.056213
+     - -0.04798
+     - -0.03435
+     - -0.080771
    * - notch_pass_high (ac)
      - at least -1, at most 1 dB
-     - -0.47724
-     - -0.39249
-     - -0.30859
-     - -0.61711
+     - -0.49554
+     - -0.38162
+     - -0.31868
+     - -0.60517
    * - bp_peak (ac)
      - at least 0.9, at most 1.1
-     - 0.9956
-     - 0.9969
-     - 0.99618
-     - 0.99614
+     - 0.99219
+     - 0.99422
+     - 0.99288
+     - 0.99331
    * - q_ratios (ac)
      - at most 5 %
-     - 2.163
-     - 1.8475
-     - 2.1702
-     - 1.5916
+     - 1.9538
+     - 1.7037
+     - 2.0052
+     - 1.3642
    * - f0_fixed_code_drift (ac, stretch)
      - at least 960, at most 1040 Hz
-     - 1173.4 at temp=0 (missed)
-     - 780.95 at temp=70 (missed)
-     - 1153.4 at temp=0 (missed)
-     - 791.36 at temp=70 (missed)
+     - 1165.3 at temp=0 (missed)
+     - 776.11 at temp=70 (missed)
+     - 1144.8 at temp=0 (missed)
+     - 786.86 at temp=70 (missed)
 
 Every binding row is met at every crossing.
 Stretch rows not met: f0_code16 at ff_wcs, f0_fixed_code_drift at every crossing.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before and during the first transistor cut. Each fault below was shown
 with numbers for the plan. The table gives the failing case, its severity, the fix that the design
 carries, and the row, bench or run that covers it. Figures are from the schematic at the typical
-corner, from the runs named in the table of results.
+corner, from the schematic run named in bode-biquad, section Results.
 
 First review
 ------------
@@ -32,16 +32,16 @@ First review
        the input at f0, so LP at 1 kHz comes out 2.4 dB low with 1.8% THD, which the 200 Hz THD
        row never sees.
      - OTA gm reduced 4x by source degeneration that scales with the tail current. The ota bench
-       prints the input range within 1% of linear (86 mV).
+       prints the input range within 1% of linear (84.5 mV).
      - Own rows lp_gain_1khz_large and thd_lp_1khz (bench lp1k, 50 mV at 1 kHz).
    * - 3
      - major
      - Mirror 1/f noise of the degenerated OTAs refers to the input 16x in power, and OTA3's
        current reaches LP with twice the white-noise bandwidth.
      - Budget OTA1 = OTA2 = 60 uV, OTA3 = 85 uV, DDA3 40 uV plus mirror 1/f. Mirror area chosen
-       against the 150 kHz pole floor (195 kHz in the ota bench).
+       against the 150 kHz pole floor (153 kHz in the ota bench).
      - noise_tt and noise_stretch. The noise bench prints each block's share at LP and HP
-       (at tt, LP: OTA1 49, OTA2 49, OTA3 66, DDA3 45 uVrms).
+       (at tt, LP: OTA1 43, OTA2 43, OTA3 58, DDA3 45 uVrms).
    * - 4
      - major
      - With gm ro = 40, LP at 100 Hz is 0.23 dB low and Q comes out 0.93.
@@ -77,7 +77,7 @@ First review
      - The 1.9 uA supply budget left out the DAC dump, the fold legs, the copy legs and the
        reference.
      - Budget 2.4 uA with every branch listed.
-     - supply_tt (2.23 uA at tt). The supply bench prints each block's current, summed from the
+     - supply_tt (2.27 uA at tt). The supply bench prints each block's current, summed from the
        channel currents of its transistors on vdd.
 
 Second review
@@ -99,14 +99,14 @@ Second review
        while a bench with the switch closed passes.
      - The stab bench runs each buffer with its sampler's switch closed and open and reports the
        worse. The dda carries a permanent 0.5 pF cmim at w.
-     - stability, with pm_closed_deg and pm_open_deg printed beside pm_deg (89.4 and 87.4 degrees
+     - stability, with pm_closed_deg and pm_open_deg printed beside pm_deg (89.3 and 87.0 degrees
        at tt).
    * - 11
      - major
      - HP and NOTCH pass the noise of OTA2, OTA1 and OTA4 almost flat to 10 kHz, about 314 uVrms by
        the plan's own budget, while the noise row reads LP alone.
      - The noise bench integrates all four outputs.
-     - Own row noise_all_outputs (worst of the four, 205 uVrms at HP at tt).
+     - Own row noise_all_outputs (worst of the four, 187 uVrms at HP at tt).
    * - 12
      - major
      - A code chosen once at 27 C does not hold f0. IREF is fixed and the pairs are in weak
@@ -114,7 +114,7 @@ Second review
        it by searching again at each corner.
      - The fixed-code drift is simulated at 0 and 70 C and printed. The datasheet must say that the
        code is chosen again when the temperature changes, with a code-against-temperature table.
-     - Stretch row f0_fixed_code_drift (1064.9 Hz at 0 C, 860.1 Hz at 70 C, unmet). The datasheet is
+     - Stretch row f0_fixed_code_drift (1066.8 Hz at 0 C, 859.3 Hz at 70 C, unmet). The datasheet is
        not built yet (pending).
    * - 13
      - major
@@ -150,9 +150,9 @@ binding row failed. The cases below were found, and the design now carries their
        +-1 dB in three to four seeds a corner. The ratio of OTA2's copy gm to OTA4's gm spans 0.907
        to 1.171, and the copy outputs of OTA1 and OTA2 differ from their main outputs by up to
        8.7%.
-     - The OTAs' currents are matched at the cause: tail units of 100 um2, triplet units of 4 um by
-       4 um, a 2:1 NMOS output mirror with 7 um units, and f0 DAC outputs four times larger
-       (Design failures, Notch lost under mismatch).
+     - The OTAs' currents are matched at the cause: tail units of 400 um2, triplet units of 5 um by
+       5 um, a 2:1 NMOS output mirror with 7 um units, and f0 DAC outputs four times larger
+       (Design failures, Notch lost under mismatch). Z keeps its pole with 0.26 pF of cmim.
      - Own rows notch_null_mismatch, notch_pass_low_mismatch and notch_pass_high_mismatch over the
        20 seeds at every corner, and ota_copy_match (bench ota, 20 seeds at every corner).
    * - 16

@@ -1,7 +1,7 @@
 # bode-biquad
 
 bode-biquad is a second-order gm-C filter section on IHP SG13G2 for the front end of a wearable
-heart-sound sensor. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C) on about 2.2 uA,
+heart-sound sensor. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C) on about 2.3 uA,
 takes a 50 nA reference and a 0.6 V analog ground (AGND) from the chip, and gives low-pass,
 band-pass, high-pass and notch outputs at 1 kHz. A 5-bit code tunes f0 in proportion to 16 plus the
 code, and a 2-bit code sets Q to 0.7, 1.0, 1.5 or 2.5 without moving f0.
@@ -9,8 +9,10 @@ code, and a 2-bit code sets Q to 0.7, 1.0, 1.5 or 2.5 without moving f0.
 The filter is an Akerberg-Mossberg biquad of three VDDDAs (an OTA with a current output and a
 unity-gain difference buffer each), so every loop holds exactly two active elements and closes
 through a capacitor node. A fourth OTA, biased as the input OTA, loads node Z with 1/gm and forms the
-exact high-pass output from current copies. Every cell is a hand-written SPICE subcircuit of kit
-devices in `cells/`, and every figure below comes from ngspice on the transistors.
+exact high-pass output from current copies. Every cell is a SPICE subcircuit of kit devices in
+`cells/`, hand-written except where a generator says so in the file's first line, and every figure
+below comes from ngspice on the transistors. The core of the two integrators (OTA2, OTA3 and their
+buffers) is drawn, and every whole-circuit figure is also given with that core extracted.
 
 ## Block diagram
 
@@ -24,7 +26,7 @@ in --(100 k)--> IN ->[OTA2 +IN -Y]--> X (C1 24 pF) --[DDA2]--> BP
                          |  copy           |
                          v                 +-->[OTA3 +X -AGND]--> Y (C2 24 pF) --[DDA3]--> LP
                          Z <--[OTA1 +AGND -X] (damping, copy into X)            |
-                         Z <--[OTA4 +AGND -Z] (1/gm2 load), 0.5 pF              |
+                         Z <--[OTA4 +AGND -Z] (1/gm2 load), 0.26 pF             |
                          +--[DDA1]--> HP                                        |
                          +--[DDA4: Z + Y - AGND]<-------------------------------+--> NOTCH
 ```
@@ -48,101 +50,188 @@ k = 6, 10, 15 or 21, so Q is a current ratio that holds across the f0 codes.
 
 | cell | contents |
 |---|---|
-| ota | degenerated weak-inversion NMOS input, cascoded mirror outputs z and copy zc, 40 nA tail, gm 150 nS |
+| ota | weak-inversion NMOS input triplet (a unit pair between two 10:1 pairs, tails 2:3:3) of 5 um by 5 um units, PMOS mirrors halved at the outputs and a 2:1 HV NMOS mirror, cascoded outputs z and copy zc, 40 nA tail in HV units of 400 um2, gm 150 nS |
 | dda | unity-gain difference buffer w = z - n + p, two NMOS pairs into a folded cascode, 245 nA with its bias, 0.5 pF cmim at w, fb port for loop benches |
 | vddda | one ota and one dda |
-| vddda23 | VDDDA2 and VDDDA3 as one flat leaf, written by `tools/make_vddda23.py` from ota and dda |
-| f0dac | 5-bit binary current-steering DAC, (16 + code) units of 5 nA, four matched outputs |
-| qdac | k/15 of its input, k from the thermometer t1..t3, working at 4x the tail current |
+| vddda23 | VDDDA2 and VDDDA3 as one flat leaf, written by `tools/make_vddda23.py` from ota and dda; the drawn core |
+| f0dac | 5-bit binary current-steering DAC, (16 + code) units of 5 nA (160 nA at code 16), a quarter of the sum at each of four matched outputs; written by `tools/make_dacs.py` |
+| qdac | k/15 of its input, k from the thermometer t1..t3, working at 4x the tail current; written by `tools/make_dacs.py` |
 | qdec | kit standard cells, Q code to thermometer |
-| bias | copies of the reference, DAC unit bias, cascode gates set by Rx in rhigh |
-| biquad | the top cell, with C1 = C2 = 24 pF cap_cmim, 0.5 pF at Z and estimated wire loads |
+| bias | copies of the reference, DAC unit bias of ten 5 nA units, cascode gates set by Rx in rhigh |
+| biquad | the top cell, with C1 = C2 = 24 pF cap_cmim, 0.26 pF at Z and estimated wire loads |
+
+The f0 DAC sums 32 units at code 16, since the code sets bit 4 on top of the sixteen units that are
+always on; a quarter of the 160 nA, 40 nA, is the tail of each OTA. The bias bench prints the unit
+current (5.01 nA at tt).
+
+## Layout
+
+`tools/draw_vddda23.py` draws vddda23 with the kit's PCells and writes `build/gds/vddda23.gds`
+(`make layout`). Devices stand in rows of units: each OTA's triplet in two rows of twelve units,
+point-symmetric, with dummies at the ends; each OTA's sixteen tail units in a 4 by 4 common-centroid
+grid; the NMOS and PMOS mirror units interdigitated; each buffer's (z, fb) and (p, n) pairs in one
+row, z fb p n n p fb z, between dummies; the two 0.5 pF cmim above the rows. Every NMOS row sits on a
+substrate-tie row and every PMOS row in an NWell tied to vdd. Wires run straight up on Metal1 to one
+Metal2 track a net in each row, and nets shared by rows go down Metal3 spines on the left, where the
+ports are labelled.
+
+![vddda23 as drawn](doc/vddda23_layout.png)
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet) with estimated wire loads, from the
-whole run `signoff run signoff/biquad.toml` that `.ci/run` made on a clean clone on 2026-12-24.
-The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff,
-1.32 V, 70 C, best-case passives). Mismatch rows use 20 fixed seeds at tt. Rows without a slow or
-fast figure are held at tt alone.
+Every figure comes from ngspice on the transistors at the corners tt (1.2 V, 27 C), slow (ss,
+1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). Mismatch rows run
+the same 20 fixed seeds at each corner named, and give the range over the seeds. Rows with a tt
+figure alone are held at tt. Every binding row of the specification that runs on the transistors,
+and every row of the design review, is met on both netlists. The rows of the real-number model and
+of the control logic are not built yet and stand on the pending list. The crossings of the ranges
+are recorded apart (Crossings of the ranges, in doc/).
+
+### Schematic
+
+Run: every bench of `signoff/biquad.toml` by `signoff sim ... --schematic -j 8` on the cells of
+commit df2ab9d, 2026-12-25, 566 s on 8 cores. Every cell is its schematic, with junction areas and
+the estimated wire loads of the top cell.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| main_tt, main_all: LP and HP selectivity, two tones (func) | >= 20 dB | 27.3 | 27.0 | 27.2 |
-| f0_trimmed: f0 at the best code (trim) | 960 to 1040 Hz | 1005.9 (code 17) | 986.4 (code 17) | 997.5 (code 17) |
-| f0_trimmed_mismatch: 20 seeds at tt (trim) | 960 to 1040 Hz | 986.0 to 1014.5 | | |
-| q_nominal: Q at Q = 1, code 16 (ac) | 0.75 to 1.25 | 1.006 | 1.009 | 1.003 |
-| q_nominal_mismatch: 20 seeds at tt (ac) | 0.75 to 1.25 | 0.940 to 1.116 | | |
-| q_vs_code: Q change over 32 codes (qsweep) | < 10% | 0.45% | 0.46% | 0.57% |
-| lp_gain_100hz (ac) | 0 +-0.5 dB | +0.044 | +0.046 | +0.037 |
-| thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.012% | 0.012% | 0.014% |
-| noise_tt: LP, 100 Hz to 10 kHz (noise) | <= 300 uVrms | 106 | | |
-| noise_stretch (stretch) | <= 150 uVrms | 106 | | |
-| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.23 | | |
-| stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 75.0 | 76.0 | 73.9 |
-| startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 1.78 | 1.92 | 1.65 |
-| f0_code16: before the code is chosen (stretch, ac) | 800 to 1200 Hz | 975.8 | 956.9 | 967.5 |
-| f0_fixed_code_drift: code 16 at 0 C and 70 C (stretch, ac) | 960 to 1040 Hz | 1064.9, 860.1 (missed) | | |
-| noise_all_outputs: worst of LP, BP, HP, NOTCH (noise) | <= 300 uVrms | 205 (HP) | | |
-| notch_null (ac) | <= -20 dB | -34.2 | -34.8 | -30.6 |
-| notch_pass_low, notch_pass_high: NOTCH at 100 Hz and 10 kHz (ac) | +-1 dB | -0.05, -0.32 | -0.05, -0.33 | -0.06, -0.33 |
-| bp_peak: BP peak gain over Q (ac) | 0.9 to 1.1 | 1.001 | 1.001 | 1.000 |
-| q_ratios: Q codes against 21:15:10:6 (ac) | <= 5% | 0.99% | 0.74% | 0.98% |
-| lp_gain_1khz_large: 50 mV at 1 kHz below small signal (lp1k) | <= 0.5 dB | -0.06 | -0.04 | -0.07 |
-| thd_lp_1khz: 50 mV at 1 kHz (lp1k) | <= 2% | 0.079% | 0.070% | 0.084% |
-| ota_gmro: gm ro at z and zc (ota) | >= 100 | 22247 | 24807 | 10958 |
-| dda_error: +-150 mV on z and on p (dda) | <= 1% | 0.25% | 0.48% | 0.24% |
-| f0dac_dnl (f0dac) | <= 0.5 LSB | 0.001 | 0.001 | 0.002 |
-| qdac_ratio (qdac) | <= 2% | 0.34% | 0.12% | 0.62% |
+| main_tt, main_all: LP and HP selectivity, two tones (func) | >= 20 dB | 27.2 | 26.9 | 27.0 |
+| f0_trimmed: f0 at the best code (trim) | 960 to 1040 Hz | 1000.8 | 1013.1 | 988.1 |
+| f0_trimmed_mismatch(_corners): 20 seeds (trim) | 960 to 1040 Hz | 985.1 to 1015.2 | 987.7 to 1012.5 | 985.7 to 1012.8 |
+| q_nominal: Q at Q = 1, code 16 (ac) | 0.75 to 1.25 | 1.015 | 1.017 | 1.012 |
+| q_nominal_mismatch(_corners): 20 seeds (ac) | 0.75 to 1.25 | 0.968 to 1.072 | 0.966 to 1.078 | 0.971 to 1.062 |
+| q_vs_code: Q change over 32 codes (qsweep) | < 10% | 0.52 | 0.53 | 0.86 |
+| lp_gain_100hz (ac) | 0 +-0.5 dB | 0.045 | 0.047 | 0.034 |
+| thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.014 | 0.014 | 0.018 |
+| noise_tt, noise_stretch: LP, 100 Hz to 10 kHz (noise) | <= 300 (150) uVrms | 95.3 |  |  |
+| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.266 |  |  |
+| stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 61.4 | 62.9 | 59.7 |
+| startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 1.88 | 2.04 | 1.73 |
+| f0_code16: before the code is chosen (ac, stretch) | 800 to 1200 Hz | 970.7 | 954.1 | 958.4 |
+| noise_all_outputs: worst of LP, BP, HP, NOTCH (noise) | <= 300 uVrms | 186.2 |  |  |
+| notch_null (ac) | <= -20 dB | -30.8 | -34.0 | -31.7 |
+| notch_null_mismatch: 20 seeds (ac) | <= -20 dB | -35.9 to -22.7 | -38.1 to -22.3 | -42.3 to -22.9 |
+| notch_pass_low, notch_pass_high: NOTCH at 100 Hz and 10 kHz (ac) | +-1 dB | -0.05, -0.36 | -0.05, -0.35 | -0.06, -0.41 |
+| notch_pass_low_mismatch, notch_pass_high_mismatch: 20 seeds (ac) | +-1 dB | -0.34 to 0.27; -0.64 to 0.10 | -0.37 to 0.29; -0.66 to 0.15 | -0.33 to 0.22; -0.66 to -0.00 |
+| bp_peak: BP peak gain over Q (ac) | 0.9 to 1.1 | 0.994 | 0.995 | 0.993 |
+| q_ratios: Q codes against 21:15:10:6 (ac) | <= 5% | 1.45 | 1.25 | 1.17 |
+| lp_gain_1khz_large: 50 mV at 1 kHz below small signal (lp1k) | <= 0.5 dB | -0.06 | -0.03 | -0.07 |
+| thd_lp_1khz: 50 mV at 1 kHz (lp1k) | <= 2% | 0.074 | 0.070 | 0.080 |
+| ota_gmro: gm ro at z and zc (ota) | >= 100 | 32155 | 38520 | 12893 |
+| ota_copy_match: copy against main gm, 20 seeds (ota) | <= 5% | 0.24 to 4.48 | 0.25 to 4.82 | 0.23 to 4.01 |
+| dda_error: +-150 mV on z and on p (dda) | <= 1% | 0.25 | 0.48 | 0.24 |
+| f0dac_dnl (f0dac) | <= 0.5 LSB | 0.001 | 0.001 | 0.001 |
+| qdac_ratio (qdac) | <= 2% | 0.34 | 0.12 | 0.62 |
 | qdac_diode_vds: smallest VDS/UT of a nA diode (qdac) | >= 4.6 | 8.5 | 11.8 | 5.5 |
-| bias_rx_span: worst VDS/UT margin, Rx at 0.68x and 1.33x (bias) | >= 0 | 8.74 | 11.85 | 4.24 |
-| model_f0, logic_* | | not built (pending) | | |
+| bias_rx_span: worst VDS/UT margin, Rx at 0.68x and 1.33x (bias) | >= 0 | 8.74 | 8.88 | 4.24 |
 
-![LP, BP, HP and NOTCH at tt](doc/response_tt.png)
+![LP, BP, HP and NOTCH at tt, schematic](doc/schematic/response_tt.png)
 
-![BP at the four Q codes, tt](doc/q_codes_tt.png)
+![BP at the four Q codes at tt, schematic](doc/schematic/q_codes_tt.png)
 
-![LP and HP outputs with 200 Hz and 5 kHz at the input, tt](doc/tones_tt.png)
+![LP and HP outputs with 200 Hz and 5 kHz at the input, tt, schematic](doc/schematic/tones_tt.png)
+
+### Extracted core
+
+Run: the whole `signoff run signoff/biquad.toml -j 8` on commit df2ab9d, 2026-12-25, 817 s on 8
+cores (SIGNOFF OPEN: 33 of 39 items, the six that fail are the model's and the logic's rows on the
+pending list). vddda23 is its layout, extracted with capacitance by signoff from
+`build/gds/vddda23.gds`; the other cells are schematics with the top cell's estimated wire loads.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| main_tt, main_all: LP and HP selectivity, two tones (func) | >= 20 dB | 27.1 | 26.8 | 26.8 |
+| f0_trimmed: f0 at the best code (trim) | 960 to 1040 Hz | 994.4 | 1007.2 | 1010.5 |
+| f0_trimmed_mismatch(_corners): 20 seeds (trim) | 960 to 1040 Hz | 982.5 to 1012.0 | 987.5 to 1015.7 | 984.1 to 1015.5 |
+| q_nominal: Q at Q = 1, code 16 (ac) | 0.75 to 1.25 | 1.018 | 1.019 | 1.016 |
+| q_nominal_mismatch(_corners): 20 seeds (ac) | 0.75 to 1.25 | 0.977 to 1.107 | 0.974 to 1.115 | 0.979 to 1.095 |
+| q_vs_code: Q change over 32 codes (qsweep) | < 10% | 0.56 | 0.57 | 0.77 |
+| lp_gain_100hz (ac) | 0 +-0.5 dB | 0.046 | 0.048 | 0.038 |
+| thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.016 | 0.017 | 0.018 |
+| noise_tt, noise_stretch: LP, 100 Hz to 10 kHz (noise) | <= 300 (150) uVrms | 95.2 |  |  |
+| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.266 |  |  |
+| stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 65.5 | 66.6 | 64.2 |
+| startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 1.90 | 2.05 | 1.75 |
+| f0_code16: before the code is chosen (ac, stretch) | 800 to 1200 Hz | 964.5 | 948.5 | 951.6 |
+| noise_all_outputs: worst of LP, BP, HP, NOTCH (noise) | <= 300 uVrms | 185.9 |  |  |
+| notch_null (ac) | <= -20 dB | -30.5 | -30.5 | -30.3 |
+| notch_null_mismatch: 20 seeds (ac) | <= -20 dB | -35.6 to -22.0 | -33.7 to -21.1 | -35.8 to -23.0 |
+| notch_pass_low, notch_pass_high: NOTCH at 100 Hz and 10 kHz (ac) | +-1 dB | -0.05, -0.42 | -0.05, -0.40 | -0.06, -0.48 |
+| notch_pass_low_mismatch, notch_pass_high_mismatch: 20 seeds (ac) | +-1 dB | -0.36 to 0.34; -0.78 to -0.06 | -0.37 to 0.36; -0.80 to -0.01 | -0.35 to 0.30; -0.80 to -0.16 |
+| bp_peak: BP peak gain over Q (ac) | 0.9 to 1.1 | 0.993 | 0.994 | 0.992 |
+| q_ratios: Q codes against 21:15:10:6 (ac) | <= 5% | 1.87 | 1.63 | 1.76 |
+| lp_gain_1khz_large: 50 mV at 1 kHz below small signal (lp1k) | <= 0.5 dB | -0.06 | -0.04 | -0.08 |
+| thd_lp_1khz: 50 mV at 1 kHz (lp1k) | <= 2% | 0.083 | 0.084 | 0.085 |
+| ota_gmro: gm ro at z and zc (ota) | >= 100 | 32155 | 38520 | 12893 |
+| ota_copy_match: copy against main gm, 20 seeds (ota) | <= 5% | 0.24 to 4.48 | 0.25 to 4.82 | 0.23 to 4.01 |
+| dda_error: +-150 mV on z and on p (dda) | <= 1% | 0.25 | 0.48 | 0.24 |
+| f0dac_dnl (f0dac) | <= 0.5 LSB | 0.001 | 0.001 | 0.001 |
+| qdac_ratio (qdac) | <= 2% | 0.34 | 0.12 | 0.62 |
+| qdac_diode_vds: smallest VDS/UT of a nA diode (qdac) | >= 4.6 | 8.5 | 11.8 | 5.5 |
+| bias_rx_span: worst VDS/UT margin, Rx at 0.68x and 1.33x (bias) | >= 0 | 8.74 | 8.88 | 4.24 |
+
+![LP, BP, HP and NOTCH at tt, extracted core](doc/extracted/response_tt.png)
+
+![BP at the four Q codes at tt, extracted core](doc/extracted/q_codes_tt.png)
+
+![LP and HP outputs with 200 Hz and 5 kHz at the input, tt, extracted core](doc/extracted/tones_tt.png)
+
+`signoff run signoff/core.toml` on the same commit passes (SIGNOFF PASS, 13 s): DRC with no error
+in the kit's KLayout deck, LVS match by netgen (188 devices of the schematic, 97 once parallel
+units are merged, and 17 ports), 67,822 um2 of area and 4,497 fF of extracted wiring. Its own row, the worst phase margin of DDA2 and DDA3 in the extracted core into
+2.3 pF and into 0.3 pF (bench core), reads 82.4, 82.9 and 81.7 degrees at tt, slow and fast (limit
+70). The project's own rule script reads 11.1 um as the farthest reach of N+ from a substrate tie
+(LU.b, limit 20 um) and no short gap beside a wide line (`make rules`, same commit).
+
+### Supply and noise by block
 
 The supply bench also prints the current of each block, summed from the channel currents of its
-transistors on vdd (tt, code 16, Q = 1, same run). The f0 DAC's share includes the tail currents
-that it delivers to the OTAs, and the bias block's share includes the reference and the four DDA
-bias currents.
+transistors on vdd (tt, code 16, Q = 1, extracted run). The drawn core's devices are renumbered in
+its extracted netlist, so its current (OTA2, OTA3, DDA2, DDA3) is the total less every other block,
+together with the logic's leakage. The f0 DAC's share includes the tail currents that it delivers to
+the OTAs, and the bias block's share includes the reference and the four DDA bias currents.
 
-| block | bias | f0dac | qdac | ota1 | ota2 | ota3 | ota4 | dda1 to dda4, each | rest (logic, junctions) | total |
-|---|---|---|---|---|---|---|---|---|---|---|
-| nA | 402 | 515 | 265 | 68 | 68 | 58 | 68 | 196 | 0.4 | 2227 |
+| block | bias | f0dac | qdac | ota1 | ota4 | dda1, dda4 each | core and rest | total |
+|---|---|---|---|---|---|---|---|---|
+| nA | 402 | 515 | 265 | 78 | 78 | 196 | 537 | 2266 |
 
-The noise bench prints each block's share of the output noise. At LP (tt, same run) OTA1 gives 49,
-OTA2 49, OTA3 66 and DDA3 45 uVrms of the 106 uVrms total.
+The noise bench prints each block's share of the output noise. At LP on the schematic (tt) OTA1
+gives 42.8, OTA2 42.7, OTA3 58.0 and DDA3 45.3 uVrms of the 95.3 uVrms total. With the extracted
+core, the core gives 85.0 and OTA1 42.7 uVrms of 95.2 uVrms. DDA3's own noise is above its 40 uVrms
+share of the noise budget, while the LP total stays under the stretch limit.
 
-The plots are drawn by `tools/plot_response.py` from the ac and func runs at tt of the same whole
-run. The dda's own noise is 45 uVrms at tt, above its 40 uVrms share of the noise budget, while the
-LP total stays at 106 uVrms.
+The plots are drawn by `tools/plot_response.py` from the ac and func runs at tt of the run named
+above each table.
 
 The stretch row for the fixed-code drift is missed by design: with a fixed reference and weak-
 inversion pairs, f0 follows 1/UT, so the f0 code must be chosen again when the temperature changes.
-Every unmet or unbuilt item is listed in `signoff/pending`, which CI prints.
+Code 16 chosen at 27 C gives 1054.1 Hz at 0 C and 849.0 Hz at 70 C with the extracted core
+(1060.9 and 854.4 Hz on the schematic). Every unmet or unbuilt item is listed in
+`signoff/pending`, which CI prints.
 
 ## Sign-off and tests
 
-The project needs `signoff`, the machine's sign-off command, besides ngspice 45 and the IHP SG13G2
-kit under `$PDK_ROOT`. signoff runs every bench of `signoff/biquad.toml` at the typical, slow and
-fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS
-is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the machine's sign-off command, besides ngspice 45, KLayout's Python
+module, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. signoff runs every bench of
+`signoff/biquad.toml` at the typical, slow and fast corners and holds each figure to its limit, with
+the extracted core in place of its schematic. `signoff/core.toml` holds the drawn core to the kit's
+KLayout DRC, to LVS, and to one row of its own. The last line of each run is the verdict, and only
+SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 The main job, a whole-circuit simulation at the typical corner (two tones into the clocked
 samplers), is
 
     make main
 
-The test command runs the measurement tests and then `signoff run` on every configuration in
+The test command runs the measurement and rule-script tests, the project's own measure of LU.b and
+the wide-metal spacing on the drawn core, and then `signoff run` on every configuration in
 `signoff/`:
 
     make check
 
-`.ci/run` installs what the checks use and calls `make check`. `make test` runs the measurement
-tests alone.
+`.ci/run` installs what the checks use and calls `make check`. `make test` runs the tests alone,
+`make layout` draws the core, and `make crossings` runs the block benches at the crossings of the
+ranges outside CI (Crossings of the ranges, in doc/).
 
 ## Tree
 
@@ -150,7 +239,7 @@ tests alone.
 |---|---|
 | cells/ | one subcircuit a file |
 | benches/ | ngspice decks, one a bench, and the shared bench parts (dut.sp, sampler.sp) |
-| tools/ | measure.py (f0, Q, gain, THD, selectivity, settling), make_vddda23.py, plot_response.py |
-| tests/ | tests of measure.py, with the inputs that they use in tests/cases/ |
-| signoff/ | biquad.toml, the locked limits it includes, and the pending list |
-| doc/ | design review table, failure notes, plots |
+| tools/ | measure.py (f0, Q, gain, THD, selectivity, settling), the cell generators make_dacs.py and make_vddda23.py, draw_vddda23.py, layout_rules.py, plot_response.py, plot_layout.py, crossings.toml with its table script |
+| tests/ | tests of measure.py and layout_rules.py, their inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | biquad.toml and core.toml, the locked limits they include, and the pending list |
+| doc/ | design review table, failure notes, crossings, plots |
