@@ -185,4 +185,5 @@ binding row failed. The cases below were found, and the design now carries their
        output. The comments now say so, and the bias bench prints the unit current. The DAC
        netlists are typed by tools/make_dacs.py with one comment a group. The main job runs only
        to the end of its measurement window.
-     - Bench bias (unit_na), bench f0dac, and the time of ``make main``.
+     - Bench bias (unit_na, 5.01 nA at tt), bench f0dac (40.0 nA an output at code 16), and the
+       time of ``make main`` (1 min 43 s at tt with the extracted core, commit 9ae1a77).
