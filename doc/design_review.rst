@@ -32,14 +32,14 @@ First review
        the input at f0, so LP at 1 kHz comes out 2.4 dB low with 1.8% THD, which the 200 Hz THD
        row never sees.
      - OTA gm reduced 4x by source degeneration that scales with the tail current. The ota bench
-       prints the input range within 1% of linear (84.5 mV).
+       prints the input range within 1% of linear (85 mV).
      - Own rows lp_gain_1khz_large and thd_lp_1khz (bench lp1k, 50 mV at 1 kHz).
    * - 3
      - major
      - Mirror 1/f noise of the degenerated OTAs refers to the input 16x in power, and OTA3's
        current reaches LP with twice the white-noise bandwidth.
      - Budget OTA1 = OTA2 = 60 uV, OTA3 = 85 uV, DDA3 40 uV plus mirror 1/f. Mirror area chosen
-       against the 150 kHz pole floor (153 kHz in the ota bench).
+       against the 150 kHz pole floor (154 kHz in the ota bench).
      - noise_tt and noise_stretch. The noise bench prints each block's share at LP and HP
        (at tt, LP: OTA1 43, OTA2 43, OTA3 58, DDA3 45 uVrms).
    * - 4
@@ -106,7 +106,7 @@ Second review
      - HP and NOTCH pass the noise of OTA2, OTA1 and OTA4 almost flat to 10 kHz, about 314 uVrms by
        the plan's own budget, while the noise row reads LP alone.
      - The noise bench integrates all four outputs.
-     - Own row noise_all_outputs (worst of the four, 187 uVrms at HP at tt).
+     - Own row noise_all_outputs (worst of the four, 186 uVrms at HP at tt).
    * - 12
      - major
      - A code chosen once at 27 C does not hold f0. IREF is fixed and the pairs are in weak
@@ -114,7 +114,7 @@ Second review
        it by searching again at each corner.
      - The fixed-code drift is simulated at 0 and 70 C and printed. The datasheet must say that the
        code is chosen again when the temperature changes, with a code-against-temperature table.
-     - Stretch row f0_fixed_code_drift (1066.8 Hz at 0 C, 859.3 Hz at 70 C, unmet). The datasheet is
+     - Stretch row f0_fixed_code_drift (1060.9 Hz at 0 C, 854.4 Hz at 70 C, unmet). The datasheet is
        not built yet (pending).
    * - 13
      - major

@@ -62,7 +62,7 @@ k = 6, 10, 15 or 21, so Q is a current ratio that holds across the f0 codes.
 
 The f0 DAC sums 32 units at code 16, since the code sets bit 4 on top of the sixteen units that are
 always on; a quarter of the 160 nA, 40 nA, is the tail of each OTA. The bias bench prints the unit
-current (5.01 nA at tt).
+current, 5.01 nA at tt in the schematic run named under Results.
 
 ## Layout
 
