@@ -1,11 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells cases main crossings layout rules generated test signoff check clean
+.PHONY: all cells cases main crossings layout rules flow generated test signoff check clean
 
 all: cells
 
-cells: cells/f0dac.sp cells/qdac.sp cells/vddda23.sp benches/supply_branches.sp
+cells: cells/f0dac.sp cells/qdac.sp cells/vddda23.sp benches/supply_branches.sp build/ctrl/biquad_ctrl.sp
 
 cells/f0dac.sp cells/qdac.sp: tools/make_dacs.py
 	$(PYTHON) tools/make_dacs.py
@@ -19,6 +19,13 @@ layout: cells/vddda23.sp
 # own measure of LU.b and the wide-metal spacing on the drawn core
 rules: layout
 	$(PYTHON) tools/layout_rules.py build/gds/vddda23.gds vddda23 --judge
+
+build/ctrl/biquad_ctrl.sp: rtl/biquad_ctrl.sv tools/make_ctrl_netlist.py
+	$(PYTHON) tools/make_ctrl_netlist.py
+
+# stock OpenROAD flow on the control logic, timed at slow and fast
+flow:
+	$(PYTHON) flow/run.py build/ctrl_flow
 
 benches/supply_branches.sp: cells/*.sp tools/make_supply_branches.py
 	$(PYTHON) tools/make_supply_branches.py
@@ -41,6 +48,44 @@ crossings: cells
 	done; \
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.rst && exit $$status
 
+# mismatch set of 200 fixed seeds, and the large-signal range at tt, outside CI
+.PHONY: mismatch range
+MISMATCH_CORNERS := tt slow fast
+MISMATCH_SAMPLES := 200
+
+mismatch: cells layout
+	@status=0; for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim signoff/biquad.toml ac trim --corner $$corner --samples $(MISMATCH_SAMPLES) -j 3 \
+	    --out build/mismatch/$$corner || status=$$?; \
+	done; \
+	$(PYTHON) tools/mismatch_table.py build/mismatch doc/mismatch.rst $(MISMATCH_CORNERS) \
+	  --samples $(MISMATCH_SAMPLES) && exit $$status
+
+range: cells layout
+	@status=0; signoff sim tools/records.toml range noise --corner tt -j 3 --out build/range || status=$$?; \
+	$(PYTHON) tools/range_table.py table build/range doc/range.rst doc/extracted/thd_vs_amplitude.png && exit $$status
+
+# model testbench in Icarus and in Verilator, which must print the same figures; and the f0 code
+# to choose at each corner and temperature, from the parameter files of the model bench's runs
+.PHONY: model codes
+MODEL_PARAMS ?= tests/cases/model_params_tt.txt
+MODEL_RUNS ?= build/signoff/biquad/spec/model
+
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/model_tb.vvp model/biquad_model.sv tb/model_tb.sv
+	vvp -n build/model/model_tb.vvp +params=$(MODEL_PARAMS) > build/model/icarus.log
+	verilator --binary --timing -Wall -j 2 --top-module model_tb -Mdir build/model/verilator -o model_tb \
+	  model/biquad_model.sv tb/model_tb.sv > build/model/verilator_build.log
+	build/model/verilator/model_tb +params=$(MODEL_PARAMS) > build/model/verilator.log
+	grep '^model ' build/model/icarus.log > build/model/icarus.txt
+	grep '^model ' build/model/verilator.log > build/model/verilator.txt
+	test $$(wc -l < build/model/icarus.txt) -eq 12
+	diff build/model/icarus.txt build/model/verilator.txt
+
+codes:
+	$(PYTHON) tools/code_table.py doc/code_table.rst $(foreach corner,tt slow fast,$(corner)=$(MODEL_RUNS)/$(corner)/model_params.txt)
+
 generated:
 	$(PYTHON) tools/make_dacs.py --check
 	$(PYTHON) tools/make_vddda23.py --check
@@ -52,7 +97,7 @@ test: generated
 signoff: cells layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit $$?; done
 
-check: test rules signoff
+check: test rules model signoff
 
 clean:
 	rm -rf build

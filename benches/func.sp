@@ -1,11 +1,11 @@
-* whole biquad at work from its operating point: 200 Hz and 5 kHz tones into clocked samplers, code 16, q = 1
+* whole biquad and its logic at work from the operating point: 200 Hz and 5 kHz tones into clocked samplers,
+* written to code 16, q = 1 after a write to code 0, q = 3
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include dut.sp
-.param preset=1
+.include dut_logic.sp
 .param vdd=1.2 vagnd=0.6 iref=50n
 .options method=gear reltol=1e-4
 

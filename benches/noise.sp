@@ -17,6 +17,9 @@ vclkb clkb 0 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
 let out = 0
 foreach node lp bp hp notch
   noise v($node) vin dec 50 100 10k 1000
@@ -30,5 +33,10 @@ end
 
 * worst of the four outputs
 echo "out_uvrms = $&out"
+
+* lp spectrum for the datasheet, over a wider band than the integral
+noise v(lp) vin dec 20 10 100k
+setplot previous
+wrdata noise_spectrum_lp.txt onoise_spectrum
 .endc
 .end

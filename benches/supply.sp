@@ -1,10 +1,10 @@
-* supply current from power-up, code 16, q = 1
+* supply current from power-up, reset and two writes, code 16, q = 1
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include dut.sp
+.include dut_logic.sp
 .param vdd=1.2 vagnd=0.6 iref=50n
 .options method=gear reltol=1e-4
 
@@ -24,6 +24,9 @@ tran 2u 6m 0 1u uic
 meas tran idd_avg avg i(vsup) from=5m to=6m
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
+meas tran logic_avg avg i(vlogic) from=5m to=6m
+let logic_na = logic_avg * 1e9
+echo "logic_na = $&logic_na"
 .endc
 
 * each block's share

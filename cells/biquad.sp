@@ -1,16 +1,14 @@
 .include bias.sp
 .include f0dac.sp
 .include qdac.sp
-.include qdec.sp
 .include vddda.sp
 .include vddda23.sp
 
-.subckt biquad vdd vss agnd iref in lp bp hp notch f4 f3 f2 f1 f0 q1 q0
+.subckt biquad vdd vss agnd iref in lp bp hp notch f4 f3 f2 f1 f0 t1 t2 t3
 
 * bias and tuning
 xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd vss bias
 xf0dac f4 f3 f2 f1 f0 vbn vcn vdd vss itail2 itail3 itail4 iq f0dac
-xqdec q1 q0 t1 t2 t3 vdd vss qdec
 xqdac iq t1 t2 t3 vcn vdd vss itail1 qdac
 
 * integrators 1 and 2 with the bp and lp buffers

@@ -60,6 +60,18 @@ def tones(folder, target):
     figure.savefig(target)
 
 
+def noise(folder, target):
+    table = read_table(folder / "noise_spectrum_lp.txt")
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.loglog(table["frequency"], column(table, "onoise_spectrum") * 1e9)
+    axes.axvspan(100, 10e3, alpha=0.1)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("LP noise (nV/rtHz)")
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -67,6 +79,7 @@ def main():
     outputs(folder / "ac" / "tt", out / "response_tt.png")
     q_codes(folder / "ac" / "tt", out / "q_codes_tt.png")
     tones(folder / "func" / "tt", out / "tones_tt.png")
+    noise(folder / "noise" / "tt", out / "noise_lp_tt.png")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,31 @@
+module biquad_ctrl (
+  input  logic       wr,
+  input  logic       rst_n,
+  input  logic [4:0] f0_code,
+  input  logic [1:0] q_code,
+  output logic [4:0] f,
+  output logic [3:1] t
+);
+
+  // q dac thermometer: q = 0 turns on all three legs, q = 3 none
+  logic [3:1] t_next;
+
+  always_comb
+    case (q_code)
+      2'd0:    t_next = 3'b111;
+      2'd1:    t_next = 3'b011;
+      2'd2:    t_next = 3'b001;
+      default: t_next = 3'b000;
+    endcase
+
+  // wr is the only clock, so the dacs never see a half-written code
+  always_ff @(posedge wr or negedge rst_n)
+    if (!rst_n) begin
+      f <= 5'd16;
+      t <= 3'b011;
+    end else begin
+      f <= f0_code;
+      t <= t_next;
+    end
+
+endmodule
