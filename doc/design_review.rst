@@ -24,8 +24,8 @@ First review
        the whole section, and a 25 ms whole-circuit transient would need over 12 M time points.
      - No free-running clock in the IP. The registers are written by the wr strobe, and 20 ns is a
        timing constraint only.
-     - supply_tt and main_tt, with the logic's netlist once the control logic exists. Until then
-       the decode is qdec (kit cells) and the item stays on the pending list.
+     - supply_tt, main_tt and main_all run the synthesised logic with a reset and two writes
+       through wr. The supply bench meters the logic's own supply (3.3 nA at tt, leakage alone).
    * - 2
      - major
      - A bare tanh pair behind a 4x current divider loses 1% of gm at 11.5 mV. OTA2 sees 1.41 times
@@ -114,8 +114,8 @@ Second review
        it by searching again at each corner.
      - The fixed-code drift is simulated at 0 and 70 C and printed. The datasheet must say that the
        code is chosen again when the temperature changes, with a code-against-temperature table.
-     - Stretch row f0_fixed_code_drift (1060.9 Hz at 0 C, 854.4 Hz at 70 C, unmet). The datasheet is
-       not built yet (pending).
+     - Stretch row f0_fixed_code_drift (1060.9 Hz at 0 C, 854.4 Hz at 70 C, unmet). The datasheet
+       gives the code to choose at 0, 27 and 70 C at each corner, from the model (``make codes``).
    * - 13
      - major
      - Swapping p and n at DDA4 gives HP - LP at NOTCH, +6 dB at f0, and no row reads NOTCH.
@@ -175,7 +175,8 @@ binding row failed. The cases below were found, and the design now carries their
        at 200 Hz, at 95 mV at 1 kHz.
      - Stated in the datasheet with the range sweep. A wider OTA linear range is a later
        improvement.
-     - Not built yet: the range sweep and the datasheet stand on the pending list.
+     - ``make range`` (LP THD and gain against amplitude at 200 Hz and 1 kHz, tt) and the
+       datasheet, section Using the section.
    * - 19
      - minor
      - The bias comment gives 5 nA DAC units while the f0 DAC prints 40 nA an output at code 16

@@ -11,24 +11,29 @@ unity-gain difference buffer each), so every loop holds exactly two active eleme
 through a capacitor node. A fourth OTA, biased as the input OTA, loads node Z with 1/gm and forms the
 exact high-pass output from current copies. Every cell is a SPICE subcircuit of kit devices in
 `cells/`, hand-written except where a generator says so in the file's first line, and every figure
-below comes from ngspice on the transistors. The core of the two integrators (OTA2, OTA3 and their
-buffers) is drawn, and every whole-circuit figure is also given with that core extracted.
+below comes from ngspice on the transistors unless it is marked as the model's. The core of the two
+integrators (OTA2, OTA3 and their buffers) is drawn, and every whole-circuit figure is also given
+with that core extracted. The codes are loaded by a write strobe into a small control logic in
+SystemVerilog, which the kit's stock OpenROAD flow places and routes, and a real-number model of the
+section runs in Icarus Verilog and Verilator for system simulation.
 
 ## Block diagram
 
 ```
-              iref 50 nA                      f4..f0                   q1 q0
-                  |                             |                        |
-               [bias] -- vcn, vcp, vbn -----> [f0dac] ---- iq ----> [qdac] <-- t1..t3 -- [qdec]
-                  |  ib1..ib4 (DDA bias)        | itail2, itail3, itail4     | itail1
-                  v                             v                            v
-in --(100 k)--> IN ->[OTA2 +IN -Y]--> X (C1 24 pF) --[DDA2]--> BP
-                         |  copy           |
-                         v                 +-->[OTA3 +X -AGND]--> Y (C2 24 pF) --[DDA3]--> LP
-                         Z <--[OTA1 +AGND -X] (damping, copy into X)            |
-                         Z <--[OTA4 +AGND -Z] (1/gm2 load), 0.26 pF             |
-                         +--[DDA1]--> HP                                        |
-                         +--[DDA4: Z + Y - AGND]<-------------------------------+--> NOTCH
+    wr, rst_n, f0_code[4:0], q_code[1:0]
+          |
+     [biquad_ctrl] --- f[4:0] ------------------+------------------ t[3:1] ---+
+                                                |                              |
+      iref 50 nA --> [bias] -- vcn, vcp, vbn -> [f0dac] ------- iq --------> [qdac]
+                        | ib1..ib4              | itail2, itail3, itail4       | itail1
+                        v                       v                              v
+    in --(100 k)--> IN ->[OTA2 +IN -Y]--> X (C1 24 pF) --[DDA2]--> BP
+                           | copy            |
+                           v                 +-->[OTA3 +X -AGND]--> Y (C2 24 pF) --[DDA3]--> LP
+                           Z <--[OTA1 +AGND -X] (damping, copy into X)              |
+                           Z <--[OTA4 +AGND -Z] (1/gm load), 0.26 pF                |
+                           +--[DDA1]--> HP                                          |
+                           +--[DDA4: Z + Y - AGND]<---------------------------------+--> NOTCH
 ```
 
 With C1 = C2 and gm2 = gm3 = gm4 from one DAC, f0 = gm2 / (2 pi C) and Q = gm2 / gm1 = 15/k for
@@ -36,15 +41,23 @@ k = 6, 10, 15 or 21, so Q is a current ratio that holds across the f0 codes.
 
 ## Ports
 
-| port | direction | function |
-|---|---|---|
-| vdd, vss | supply | 1.2 V supply and ground |
-| agnd | input | 0.6 V analog ground |
-| iref | input | 50 nA reference, sunk by the chip's bias |
-| in | input | signal, driven through 100 kOhm |
-| lp, bp, hp, notch | output | buffered outputs about AGND, each loaded by a 2 pF sampler |
-| f4 .. f0 | input | f0 code, f0 = f0(16) (16 + code) / 32 |
-| q1, q0 | input | Q code 0 to 3 for Q = 0.7, 1.0, 1.5 and 2.5 |
+The analog section (biquad) and its control logic (biquad_ctrl) are placed side by side, with f and
+t of the logic wired to the section. The datasheet (doc/datasheet.rst) gives the timing of the
+control interface.
+
+| port | view | direction | function |
+|---|---|---|---|
+| vdd, vss | both | supply | 1.2 V supply and ground |
+| agnd | biquad | input | 0.6 V analog ground |
+| iref | biquad | input | 50 nA reference, sunk by the chip's bias |
+| in | biquad | input | signal, driven through 100 kOhm |
+| lp, bp, hp, notch | biquad | output | buffered outputs about AGND, each loaded by a 2 pF sampler |
+| f4 .. f0, t1 .. t3 | biquad | input | f0 code and Q thermometer, from biquad_ctrl |
+| wr | biquad_ctrl | input | write strobe, the only clock (20 ns minimum period) |
+| rst_n | biquad_ctrl | input | asynchronous reset to code 16 and Q = 1 |
+| f0_code[4:0] | biquad_ctrl | input | f0 code, f0 = f0(16) (16 + code) / 32 |
+| q_code[1:0] | biquad_ctrl | input | Q code 0 to 3 for Q = 0.7, 1.0, 1.5 and 2.5 |
+| f[4:0], t[3:1] | biquad_ctrl | output | registered f0 code and Q thermometer |
 
 ## Cells
 
@@ -56,9 +69,10 @@ k = 6, 10, 15 or 21, so Q is a current ratio that holds across the f0 codes.
 | vddda23 | VDDDA2 and VDDDA3 as one flat leaf, written by `tools/make_vddda23.py` from ota and dda; the drawn core |
 | f0dac | 5-bit binary current-steering DAC, (16 + code) units of 5 nA (160 nA at code 16), a quarter of the sum at each of four matched outputs; written by `tools/make_dacs.py` |
 | qdac | k/15 of its input, k from the thermometer t1..t3, working at 4x the tail current; written by `tools/make_dacs.py` |
-| qdec | kit standard cells, Q code to thermometer |
+| qdec | kit standard cells, the static Q decode of the small-signal benches (the same map as biquad_ctrl's t outputs) |
 | bias | copies of the reference, DAC unit bias of ten 5 nA units, cascode gates set by Rx in rhigh |
-| biquad | the top cell, with C1 = C2 = 24 pF cap_cmim, 0.26 pF at Z and estimated wire loads |
+| biquad | the analog section, with C1 = C2 = 24 pF cap_cmim, 0.26 pF at Z and estimated wire loads |
+| biquad_ctrl | rtl/biquad_ctrl.sv, two registers on wr with asynchronous reset; `tools/make_ctrl_netlist.py` synthesises it with Yosys onto the kit's standard cells and writes its SPICE subcircuit into build/ctrl/ for the func and supply benches |
 
 The f0 DAC sums 32 units at code 16, since the code sets bit 4 on top of the sixteen units that are
 always on; a quarter of the 160 nA, 40 nA, is the tail of each OTA. The bias bench prints the unit
@@ -83,15 +97,21 @@ Every figure comes from ngspice on the transistors at the corners tt (1.2 V, 27 
 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). Mismatch rows run
 the same 20 fixed seeds at each corner named, and give the range over the seeds. Rows with a tt
 figure alone are held at tt. Every binding row of the specification that runs on the transistors,
-and every row of the design review, is met on both netlists. The rows of the real-number model and
-of the control logic are not built yet and stand on the pending list. The crossings of the ranges
-are recorded apart (Crossings of the ranges, in doc/).
+and every row of the design review, is met on both netlists. The model's agreement with the
+transistors and the rows of the control logic are met in the extracted run. The crossings of the
+ranges, the 200-seed mismatch record and the large-signal range are recorded apart (Crossings of
+the ranges, Mismatch record and Large-signal range, in doc/). The datasheet (doc/datasheet.rst)
+gives the figures of the extracted run with their limits, the error budget of f0 and Q, and the
+f0 code to choose over temperature.
 
 ### Schematic
 
 Run: every bench of `signoff/biquad.toml` by `signoff sim ... --schematic -j 8` on the cells of
-commit df2ab9d, 2026-12-25, 566 s on 8 cores. Every cell is its schematic, with junction areas and
-the estimated wire loads of the top cell.
+commit df2ab9d, 2026-12-25, 566 s on 8 cores. The func and supply benches, which now run the
+synthesised control logic with a reset and two writes through wr, were run again by
+`signoff sim signoff/biquad.toml func supply --schematic` on the files of commit 1fb9fd2, and their
+rows below are from that run. Every cell is its schematic, with junction areas and the estimated
+wire loads of the top cell. The model and the control logic were not run on this netlist.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -104,7 +124,7 @@ the estimated wire loads of the top cell.
 | lp_gain_100hz (ac) | 0 +-0.5 dB | 0.045 | 0.047 | 0.034 |
 | thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.014 | 0.014 | 0.018 |
 | noise_tt, noise_stretch: LP, 100 Hz to 10 kHz (noise) | <= 300 (150) uVrms | 95.3 |  |  |
-| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.266 |  |  |
+| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.269 |  |  |
 | stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 61.4 | 62.9 | 59.7 |
 | startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 1.88 | 2.04 | 1.73 |
 | f0_code16: before the code is chosen (ac, stretch) | 800 to 1200 Hz | 970.7 | 954.1 | 958.4 |
@@ -131,33 +151,38 @@ the estimated wire loads of the top cell.
 
 ![LP and HP outputs with 200 Hz and 5 kHz at the input, tt, schematic](doc/schematic/tones_tt.png)
 
+![LP output noise density at tt, schematic](doc/schematic/noise_lp_tt.png)
+
 ### Extracted core
 
-Run: the whole `signoff run signoff/biquad.toml -j 8` on commit df2ab9d, 2026-12-25, 817 s on 8
-cores (SIGNOFF OPEN: 33 of 39 items, the six that fail are the model's and the logic's rows on the
-pending list). vddda23 is its layout, extracted with capacitance by signoff from
-`build/gds/vddda23.gds`; the other cells are schematics with the top cell's estimated wire loads.
+Run: `.ci/run` on a clean clone of commit 8a3c2a1 with an empty HOME, 2026-12-25, 20 min 9 s on 8
+cores shared with the mismatch record. Its `signoff run signoff/biquad.toml` printed SIGNOFF PASS
+(39 of 39 items, and the three planted faults caught) in 1148 s of simulation. vddda23 is its
+layout, extracted with capacitance by signoff from `build/gds/vddda23.gds`; the other cells are
+schematics with the estimated wire loads of the top cell, and the control logic is its synthesised
+netlist of kit standard cells. The model row compares the model with the whole circuit's AC at the
+32 codes, and the logic rows come from Icarus and from the stock flow, timed at slow and fast.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | main_tt, main_all: LP and HP selectivity, two tones (func) | >= 20 dB | 27.1 | 26.8 | 26.8 |
 | f0_trimmed: f0 at the best code (trim) | 960 to 1040 Hz | 994.4 | 1007.2 | 1010.5 |
-| f0_trimmed_mismatch(_corners): 20 seeds (trim) | 960 to 1040 Hz | 982.5 to 1012.0 | 987.5 to 1015.7 | 984.1 to 1015.5 |
+| f0_trimmed_mismatch(_corners): 20 seeds (trim) | 960 to 1040 Hz | 985.9 to 1012.9 | 985.4 to 1013.9 | 986.3 to 1015.6 |
 | q_nominal: Q at Q = 1, code 16 (ac) | 0.75 to 1.25 | 1.018 | 1.019 | 1.016 |
-| q_nominal_mismatch(_corners): 20 seeds (ac) | 0.75 to 1.25 | 0.977 to 1.107 | 0.974 to 1.115 | 0.979 to 1.095 |
+| q_nominal_mismatch(_corners): 20 seeds (ac) | 0.75 to 1.25 | 0.958 to 1.102 | 0.955 to 1.110 | 0.963 to 1.090 |
 | q_vs_code: Q change over 32 codes (qsweep) | < 10% | 0.56 | 0.57 | 0.77 |
 | lp_gain_100hz (ac) | 0 +-0.5 dB | 0.046 | 0.048 | 0.038 |
 | thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.016 | 0.017 | 0.018 |
 | noise_tt, noise_stretch: LP, 100 Hz to 10 kHz (noise) | <= 300 (150) uVrms | 95.2 |  |  |
-| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.266 |  |  |
+| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.269 |  |  |
 | stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 65.5 | 66.6 | 64.2 |
 | startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 1.90 | 2.05 | 1.75 |
 | f0_code16: before the code is chosen (ac, stretch) | 800 to 1200 Hz | 964.5 | 948.5 | 951.6 |
 | noise_all_outputs: worst of LP, BP, HP, NOTCH (noise) | <= 300 uVrms | 185.9 |  |  |
 | notch_null (ac) | <= -20 dB | -30.5 | -30.5 | -30.3 |
-| notch_null_mismatch: 20 seeds (ac) | <= -20 dB | -35.6 to -22.0 | -33.7 to -21.1 | -35.8 to -23.0 |
+| notch_null_mismatch: 20 seeds (ac) | <= -20 dB | -41.7 to -20.6 | -43.6 to -20.3 | -43.4 to -21.0 |
 | notch_pass_low, notch_pass_high: NOTCH at 100 Hz and 10 kHz (ac) | +-1 dB | -0.05, -0.42 | -0.05, -0.40 | -0.06, -0.48 |
-| notch_pass_low_mismatch, notch_pass_high_mismatch: 20 seeds (ac) | +-1 dB | -0.36 to 0.34; -0.78 to -0.06 | -0.37 to 0.36; -0.80 to -0.01 | -0.35 to 0.30; -0.80 to -0.16 |
+| notch_pass_low_mismatch, notch_pass_high_mismatch: 20 seeds (ac) | +-1 dB | -0.31 to 0.44; -0.86 to -0.11 | -0.33 to 0.48; -0.88 to -0.06 | -0.30 to 0.37; -0.88 to -0.21 |
 | bp_peak: BP peak gain over Q (ac) | 0.9 to 1.1 | 0.993 | 0.994 | 0.992 |
 | q_ratios: Q codes against 21:15:10:6 (ac) | <= 5% | 1.87 | 1.63 | 1.76 |
 | lp_gain_1khz_large: 50 mV at 1 kHz below small signal (lp1k) | <= 0.5 dB | -0.06 | -0.04 | -0.08 |
@@ -169,6 +194,12 @@ pending list). vddda23 is its layout, extracted with capacitance by signoff from
 | qdac_ratio (qdac) | <= 2% | 0.34 | 0.12 | 0.62 |
 | qdac_diode_vds: smallest VDS/UT of a nA diode (qdac) | >= 4.6 | 8.5 | 11.8 | 5.5 |
 | bias_rx_span: worst VDS/UT margin, Rx at 0.68x and 1.33x (bias) | >= 0 | 8.74 | 8.88 | 4.24 |
+| model_f0: model f0 against the transistors, worst of 32 codes (model) | <= 5% | 0.21 | 0.36 | 0.72 |
+| logic_bench: failures of the testbench around the model (ctrl_tb) | 0 | 0 |  |  |
+| logic_reset: outputs unknown after reset (ctrl_tb) | 0 | 0 |  |  |
+| logic_route: routing, antenna and electrical violations (ctrl_flow) | 0 | 0 |  |  |
+| logic_setup: worst setup slack at slow and fast, 5% derate (ctrl_flow) | >= 0 ns | 4.597 |  |  |
+| logic_hold: worst hold slack at slow and fast, 5% derate (ctrl_flow) | >= 0 ns | 0.843 |  |  |
 
 ![LP, BP, HP and NOTCH at tt, extracted core](doc/extracted/response_tt.png)
 
@@ -176,32 +207,61 @@ pending list). vddda23 is its layout, extracted with capacitance by signoff from
 
 ![LP and HP outputs with 200 Hz and 5 kHz at the input, tt, extracted core](doc/extracted/tones_tt.png)
 
-`signoff run signoff/core.toml` on the same commit passes (SIGNOFF PASS, 13 s): DRC with no error
-in the kit's KLayout deck, LVS match by netgen (188 devices of the schematic, 97 once parallel
-units are merged, and 17 ports), 67,822 um2 of area and 4,497 fF of extracted wiring. Its own row, the worst phase margin of DDA2 and DDA3 in the extracted core into
-2.3 pF and into 0.3 pF (bench core), reads 82.4, 82.9 and 81.7 degrees at tt, slow and fast (limit
-70). The project's own rule script reads 11.1 um as the farthest reach of N+ from a substrate tie
-(LU.b, limit 20 um) and no short gap beside a wide line (`make rules`, same commit).
+![LP output noise density at tt, extracted core](doc/extracted/noise_lp_tt.png)
+
+![LP THD against input amplitude at tt, extracted core (Large-signal range)](doc/extracted/thd_vs_amplitude.png)
+
+`signoff run signoff/core.toml` in the same CI run passes (SIGNOFF PASS): DRC with no error in the
+kit's KLayout deck, LVS match by netgen (188 devices of the schematic, 97 once parallel units are
+merged, and 17 ports), 67,822 um2 of area and 4,497 fF of extracted wiring. Its own row, the worst
+phase margin of DDA2 and DDA3 in the extracted core into 2.3 pF and into 0.3 pF (bench core), reads
+81.7 degrees at worst (limit 70), and the planted layout fault is caught by LVS. The project's own
+rule script reads 11.1 um as the farthest reach of N+ from a substrate tie (LU.b, limit 20 um) and
+no short gap beside a wide line (`make rules`, same CI run).
+
+### Model and control logic
+
+The model (model/biquad_model.sv) takes its parameters from block runs at the corner of each run:
+the f0 DAC's base current and bit weights at each output, the OTA's gm per unit current and mirror
+delay, gm ro, the Q DAC ratios, C1, C2 and the loads of nodes x and y. Its f0 agrees with the whole
+circuit's AC within 0.21, 0.36 and 0.72% over the 32 codes at tt, slow and fast (row model_f0,
+extracted run), and its Q at Q = 1 within 0.4%. `make model` runs its testbench in Icarus and in
+Verilator, which print the same f0 and Q, measured from the time response, at codes 0, 16 and 31
+and every Q code. With the parameter files of the extracted run, `make codes` gives the f0 code to
+choose at 0, 27 and 70 C at each corner (f0 code table, in doc/).
+
+The control logic synthesises to eight flip-flops and seven gates of the kit's standard cells. The
+testbench around the model (tb/ctrl_tb.sv) writes every code at every Q setting, 200 back-to-back
+writes at the 20 ns minimum period, a write during reset and a reset, and checks the registers and
+the model's f0 and Q after each, with no failure. The reset test finds no unknown output after
+reset from unknown inputs. The stock flow routes the block (33 cells besides fill) with no
+violation, and times it at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) with a 5% derate: worst
+setup slack 4.597 ns (recovery of rst_n at slow), worst hold slack 0.843 ns. The flow takes about
+1.5 min.
 
 ### Supply and noise by block
 
 The supply bench also prints the current of each block, summed from the channel currents of its
 transistors on vdd (tt, code 16, Q = 1, extracted run). The drawn core's devices are renumbered in
 its extracted netlist, so its current (OTA2, OTA3, DDA2, DDA3) is the total less every other block,
-together with the logic's leakage. The f0 DAC's share includes the tail currents that it delivers to
-the OTAs, and the bias block's share includes the reference and the four DDA bias currents.
+together with the control logic. The control logic's supply is also metered on its own (3.3 nA,
+leakage). The f0 DAC's share includes the tail currents that it delivers to the OTAs, and the bias
+block's share includes the reference and the four DDA bias currents.
 
-| block | bias | f0dac | qdac | ota1 | ota4 | dda1, dda4 each | core and rest | total |
+| block | bias | f0dac | qdac | ota1 | ota4 | dda1, dda4 each | core and logic | total |
 |---|---|---|---|---|---|---|---|---|
-| nA | 402 | 515 | 265 | 78 | 78 | 196 | 537 | 2266 |
+| nA | 402 | 515 | 265 | 78 | 78 | 196 | 541 | 2269 |
 
 The noise bench prints each block's share of the output noise. At LP on the schematic (tt) OTA1
 gives 42.8, OTA2 42.7, OTA3 58.0 and DDA3 45.3 uVrms of the 95.3 uVrms total. With the extracted
 core, the core gives 85.0 and OTA1 42.7 uVrms of 95.2 uVrms. DDA3's own noise is above its 40 uVrms
 share of the noise budget, while the LP total stays under the stretch limit.
 
-The plots are drawn by `tools/plot_response.py` from the ac and func runs at tt of the run named
-above each table.
+The plots are drawn by `tools/plot_response.py` from the ac, func and noise runs at tt of the run
+named above each table. On the schematic, the tones come from the func run with the control logic
+(files of commit 1fb9fd2), and the noise density from `signoff sim signoff/biquad.toml noise
+--schematic --corner tt` on commit 8a3c2a1 (95.3 uVrms, as in the table). The THD against amplitude
+is a record with the extracted core alone (Large-signal range, in doc/).
 
 The stretch row for the fixed-code drift is missed by design: with a fixed reference and weak-
 inversion pairs, f0 follows 1/UT, so the f0 code must be chosen again when the temperature changes.
@@ -212,34 +272,51 @@ Code 16 chosen at 27 C gives 1054.1 Hz at 0 C and 849.0 Hz at 70 C with the extr
 ## Sign-off and tests
 
 The project needs `signoff`, the machine's sign-off command, besides ngspice 45, KLayout's Python
-module, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. signoff runs every bench of
+module, Magic and Netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with the stock OpenROAD flow
+scripts in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. signoff runs every bench of
 `signoff/biquad.toml` at the typical, slow and fast corners and holds each figure to its limit, with
 the extracted core in place of its schematic. `signoff/core.toml` holds the drawn core to the kit's
 KLayout DRC, to LVS, and to one row of its own. The last line of each run is the verdict, and only
-SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+SIGNOFF PASS is signed off. A failing item whose key stands in `signoff/pending` (such as
+biquad:spec:ROW) turns the verdict into SIGNOFF OPEN. No such key stands now, and both
+configurations print SIGNOFF PASS; the list still holds the unmet stretch rows and the own rule
+script, under keys of the project's own.
 
 The main job, a whole-circuit simulation at the typical corner (two tones into the clocked
-samplers), is
+samplers, with the control logic reset and written through wr), is
 
     make main
 
 The test command runs the measurement and rule-script tests, the project's own measure of LU.b and
-the wide-metal spacing on the drawn core, and then `signoff run` on every configuration in
-`signoff/`:
+the wide-metal spacing on the drawn core, the model's testbench in Icarus and in Verilator, and
+then `signoff run` on every configuration in `signoff/`:
 
     make check
 
-`.ci/run` installs what the checks use and calls `make check`. `make test` runs the tests alone,
-`make layout` draws the core, and `make crossings` runs the block benches at the crossings of the
-ranges outside CI (Crossings of the ranges, in doc/).
+`.ci/run` installs what the checks use and calls `make check`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make test` | the tests of the measurement and table scripts |
+| `make layout` | draws the core into build/gds/ |
+| `make model` | the model's testbench in Icarus and in Verilator, which must print the same figures |
+| `make flow` | the stock OpenROAD flow on biquad_ctrl, timed at slow and fast (build/ctrl_flow) |
+| `make codes` | the f0 code to choose at 0, 27 and 70 C at each corner, from the model with the parameter files of a signoff run (f0 code table, in doc/) |
+| `make crossings` | the block benches at the crossings of the ranges, outside CI (Crossings of the ranges, in doc/) |
+| `make mismatch` | 200 fixed seeds of the ac and trim benches at each corner, outside CI (Mismatch record, in doc/) |
+| `make range` | LP THD and gain against input amplitude at 200 Hz and 1 kHz, with the noise, at tt, outside CI (Large-signal range, in doc/) |
 
 ## Tree
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file |
-| benches/ | ngspice decks, one a bench, and the shared bench parts (dut.sp, sampler.sp) |
-| tools/ | measure.py (f0, Q, gain, THD, selectivity, settling), the cell generators make_dacs.py and make_vddda23.py, draw_vddda23.py, layout_rules.py, plot_response.py, plot_layout.py, crossings.toml with its table script |
-| tests/ | tests of measure.py and layout_rules.py, their inputs in tests/cases/, planted faults in tests/faults/ |
+| rtl/ | the control logic, biquad_ctrl.sv |
+| model/ | the real-number model, biquad_model.sv |
+| tb/ | the control logic's testbench and reset test, the model's testbench, and tb/run.sh that runs the first two |
+| flow/ | the stock-flow configuration, constraints and script of the control logic, with its timing at slow and fast |
+| benches/ | ngspice decks, one a bench, and the shared bench parts (section.sp, dut.sp with the static Q decode, dut_logic.sp with the control logic, sampler.sp) |
+| tools/ | measure.py (f0, Q, gain, THD, selectivity, settling), the generators make_dacs.py, make_vddda23.py, make_supply_branches.py and make_ctrl_netlist.py, model_bench.py, draw_vddda23.py, layout_rules.py, the table and plot scripts, crossings.toml and records.toml |
+| tests/ | tests of the Python scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | biquad.toml and core.toml, the locked limits they include, and the pending list |
-| doc/ | design review table, failure notes, crossings, plots |
+| doc/ | datasheet, design review table, failure notes, crossings, code table, records, plots |
