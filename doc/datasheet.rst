@@ -464,34 +464,35 @@ best code leaves at most half a step, about 1.5%, of quantisation.
 The code can be found by the chip with a test tone at 1 kHz (the phase of LP against the input is
 -90 degrees at f0, and BP peaks there), or taken from the table below for the measured temperature.
 The table gives the code that puts f0 closest to 1 kHz at Q = 1, from the model with the parameters
-of each corner's block runs (run B); the codes at each corner's own temperature are also those of
-the transistors (run A).
+of each corner's block runs (run B), beside the code that the trim bench finds on the transistors
+with the extracted core (run A at each corner's own temperature, run E at the other two).
 
-.. list-table:: Code to choose for f0 nearest 1 kHz, Q = 1 (model, run B)
+.. list-table:: Code to choose for f0 nearest 1 kHz, Q = 1: model (run B) and transistors (runs A and E)
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 16 28 28 28
 
    * - corner
      - 0 C
      - 27 C
      - 70 C
    * - tt
-     - 14
+     - 14 (extracted: 14, 988.7 Hz)
      - 17 (extracted: 17, 994.4 Hz)
-     - 22
+     - 22 (extracted: 22, 1006.5 Hz)
    * - slow
      - 18 (extracted: 18, 1007.2 Hz)
-     - 21
-     - 26
+     - 21 (extracted: 21, 1002.5 Hz)
+     - 26 (extracted: 26, 1000.7 Hz)
    * - fast
-     - 11
-     - 14
+     - 11 (extracted: 11, 999.4 Hz)
+     - 14 (extracted: 14, 1014.5 Hz)
      - 18 (extracted: 18, 1010.5 Hz)
 
-The f0 code table (in doc/) gives f0 at each of these codes and the model's Q at every Q code.
+The model and the transistors choose the same code in each of the nine cases. The f0 code table (in
+doc/) gives f0 at each of these codes and the model's Q at every Q code.
 
-Code 16, chosen at 27 C at tt, gives 1054.1 Hz at 0 C and 849.0 Hz at 70 C with the extracted core (run A), and
-1058.2 and 842.3 Hz in the model (run B). The section therefore does not hold f0 within
+Code 16, chosen at 27 C at tt, gives 1054.1 Hz at 0 C and 849.0 Hz at 70 C with the extracted core
+(run A), and 1058.2 and 842.3 Hz in the model (run B). The section therefore does not hold f0 within
 1 kHz +-4% over temperature with a fixed code, and the stretch row for the fixed-code drift stays
 unmet by design.
 
@@ -555,7 +556,8 @@ model's f0 or Q when that term is removed.
      - extracted, run A
    * - f0 at the best code over the corners
      - after
-     - 994.4, 1007.2 and 1010.5 Hz at codes 17, 18 and 18 (tt, slow, fast), 985.4 to 1015.6 Hz over 20 seeds at each corner
+     - 994.4, 1007.2 and 1010.5 Hz at codes 17, 18 and 18 (tt, slow, fast), and 985.4 to
+       1015.6 Hz over the 20 seeds at each corner
      - extracted, run A
    * - f0 at the best code, 200 seeds at tt
      - after
@@ -603,8 +605,8 @@ section settles within 2.05 ms of the supply (outputs within 30 mV, supply curre
 5%). Then write the chosen f0 code and the Q code with one wr edge. A code change moves the DAC
 currents at once. The filter settles with its own time constant, Q / (pi f0), about 0.3 ms at Q = 1.
 
-Drive the input through 100 kOhm about AGND. The LP output stays within 1% THD up to 435 mV peak input at
-200 Hz, but only up to 91 mV peak at 1 kHz, where the input OTA sees the input plus the fed-back
+Drive the input through 100 kOhm about AGND. The LP output stays within 1% THD up to 435 mV peak
+input at 200 Hz, but only up to 91 mV peak at 1 kHz, where the input OTA sees the input plus the fed-back
 output (run C). Size the input for the band of interest.
 
 Unmet and estimated items
@@ -645,6 +647,9 @@ Runs
    * - D
      - ``make mismatch`` (200 fixed seeds of the ac and trim benches) on the circuit of commit
        b04f37e, 2026-12-25 (Mismatch record, in doc/).
+   * - E
+     - the trim bench at the other two temperatures of each corner, by ``signoff sim
+       signoff/biquad.toml trim --corner CORNER --at temp=T1,T2`` on commit 2a514f6, 2026-12-25.
    * - crossings
      - ``make crossings`` on commit df2ab9d, whose analog section equals that of run A (Crossings
        of the ranges, in doc/).
