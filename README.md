@@ -111,7 +111,8 @@ commit df2ab9d, 2026-12-25, 566 s on 8 cores. The func and supply benches, which
 synthesised control logic with a reset and two writes through wr, were run again by
 `signoff sim signoff/biquad.toml func supply --schematic` on the files of commit 1fb9fd2, and their
 rows below are from that run. Every cell is its schematic, with junction areas and the estimated
-wire loads of the top cell. The model and the control logic were not run on this netlist.
+wire loads of the top cell. The model bench and the logic's testbench and flow were not run on
+this netlist.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -161,7 +162,9 @@ cores shared with the mismatch record. Its `signoff run signoff/biquad.toml` pri
 layout, extracted with capacitance by signoff from `build/gds/vddda23.gds`; the other cells are
 schematics with the estimated wire loads of the top cell, and the control logic is its synthesised
 netlist of kit standard cells. The model row compares the model with the whole circuit's AC at the
-32 codes, and the logic rows come from Icarus and from the stock flow, timed at slow and fast.
+32 codes, and the logic rows come from Icarus and from the stock flow, timed at slow and fast. The
+Q decode moved out of the section into the benches in this change, which reorders the instances, so
+the 20 mismatch seeds here are other draws than those of the schematic run.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
