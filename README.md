@@ -163,8 +163,8 @@ layout, extracted with capacitance by signoff from `build/gds/vddda23.gds`; the 
 schematics with the estimated wire loads of the top cell, and the control logic is its synthesised
 netlist of kit standard cells. The model row compares the model with the whole circuit's AC at the
 32 codes, and the logic rows come from Icarus and from the stock flow, timed at slow and fast. The
-Q decode moved out of the section into the benches in this change, which reorders the instances, so
-the 20 mismatch seeds here are other draws than those of the schematic run.
+Q decode sits in the benches since commit 1fb9fd2, not in the section, which reorders the instances,
+so the 20 mismatch seeds here are other draws than those of the schematic run.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
