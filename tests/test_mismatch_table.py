@@ -56,7 +56,7 @@ def test_document_counts_yield(tmp_path):
     text = mismatch_table.document(tmp_path, ["tt"], 3)
     assert "2 of 3 seeds (66.7 %) meet both rows of the specification, and 2 of 3 (66.7 %) meet every" in text
     assert "     - 2 of 3 (66.7 %)\n" in text
-    assert "   * - 2\n     - 1050.0\n     - 0.980\n     - -25.0" in text
+    assert "   * - 2\n     - 1050.0\n     - 0.980\n     - -25.00" in text
     assert "   * - f0 at the best code (Hz)\n     - f0_trimmed_mismatch\n     - 960 to 1040 Hz\n" in text
     assert "The corners slow and fast were not run for it." in text
     # f0: mean 1013.7, least 990.0 at seed 3, greatest 1050.0 at seed 2
@@ -70,7 +70,7 @@ def test_notch_miss_is_kept_apart_from_the_specification(tmp_path):
     write_run(tmp_path, seeds=seeds)
     text = mismatch_table.document(tmp_path, ["tt"], 3)
     assert "2 of 3 seeds (66.7 %) meet both rows of the specification, and 1 of 3 (33.3 %)" in text
-    assert "     - -15.0\n     - 0.00\n     - -0.60\n     - notch_null_mismatch\n" in text
+    assert "     - -15.00\n     - 0.00\n     - -0.60\n     - notch_null_mismatch\n" in text
 
 
 def test_missing_sample_fails_its_rows(tmp_path):
@@ -80,9 +80,38 @@ def test_missing_sample_fails_its_rows(tmp_path):
             if not (seed == 3 and name == "q_nominal_mismatch"):
                 lines.append(f"{name},tt sample {seed},{value},,schematic")
     write_run(tmp_path, lines=lines)
+    run = tmp_path / "tt" / "spec" / "ac" / "tt_sample_3"
+    (run / "post.log").write_text("q = 1.0\nError: measure failed: the peak lies at an end of the sweep\n")
+    (run / "run.log").write_text("Note: Transient op finished successfully\n")
     text = mismatch_table.document(tmp_path, ["tt"], 3)
     assert "1 of 3 seeds (33.3 %) meet both rows of the specification" in text
     assert "     - no figure\n" in text
+    assert "Seed 3 has no figure of the ac bench, so it misses q_nominal_mismatch." in text
+    assert '"Error: measure failed: the peak lies at an end of the sweep"' in " ".join(text.split())
+    assert "transient fallback" in text
+
+
+def test_row_left_out_is_read_from_the_logs(tmp_path):
+    # signoff writes no values for a row of which one sample gave no figure
+    lines = [f"{name},tt,{value},,schematic" for name, value in NOMINAL.items()]
+    lines += [f"f0_trimmed_mismatch,tt sample {seed},{figures[0]},Hz,schematic" for seed, figures in SEEDS.items()]
+    write_run(tmp_path, lines=lines)
+    for seed, (_, q, null, low, high) in SEEDS.items():
+        post = tmp_path / "tt" / "spec" / "ac" / f"tt_sample_{seed}" / "post.log"
+        post.write_text(f"f0_hz = 990\nq = {q}\nnotch_null_db = {null}\nnotch_100hz_db = {low}\n"
+                        f"notch_10khz_db = {high}\n" + "Error: measure failed: no values\n" * (seed == 3))
+    text = mismatch_table.document(tmp_path, ["tt"], 3)
+    assert "are read from the post scripts' logs" in text
+    assert "1 of 3 seeds (33.3 %) meet both rows" in text
+    assert "     - 2 of 3 (66.7 %)\n     - 1.000\n" in text
+
+
+def test_garbled_log_fails(tmp_path):
+    write_run(tmp_path)
+    post = tmp_path / "tt" / "spec" / "ac" / "tt_sample_1" / "post.log"
+    post.write_text("q = 1.0\nq is 1.1\n")
+    with pytest.raises(mismatch_table.TableError, match="unparsed line"):
+        mismatch_table.logged(tmp_path / "tt" / "spec", "ac.q", "tt", 3)
 
 
 def test_limits_of_the_configuration():

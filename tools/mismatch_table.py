@@ -22,7 +22,7 @@ config = root / "signoff" / "biquad.toml"
 FIGURES = [
     ("f0_trimmed_mismatch", "f0 at the best code", "{:.1f}"),
     ("q_nominal_mismatch", "Q at the Q = 1 setting, code 16", "{:.3f}"),
-    ("notch_null_mismatch", "notch depth at f0", "{:.1f}"),
+    ("notch_null_mismatch", "notch depth at f0", "{:.2f}"),
     ("notch_pass_low_mismatch", "notch gain at 100 Hz", "{:.2f}"),
     ("notch_pass_high_mismatch", "notch gain at 10 kHz", "{:.2f}"),
 ]
@@ -123,6 +123,34 @@ def samples(values, rows, figure, corner):
     return found
 
 
+def logged(spec, figure, corner, count):
+    """{seed: value} of one figure as the post scripts of the sample runs printed it.
+
+    A run whose post script reported an error gives no figure, as it gives none to signoff.
+    """
+    bench, name = figure.split(".", 1)
+    found = {}
+    for seed in range(1, count + 1):
+        post = spec / bench / f"{corner}_sample_{seed}" / "post.log"
+        if not post.is_file():
+            continue
+        lines = [line.strip() for line in post.read_text().splitlines() if line.strip()]
+        if any(line.startswith("Error") for line in lines):
+            continue
+        for line in lines:
+            match = re.fullmatch(r"(\w+) = (\S+)", line)
+            if not match:
+                raise TableError(f"{post}: unparsed line {line!r}")
+            if match[1] == name:
+                try:
+                    found[seed] = float(match[2])
+                except ValueError:
+                    raise TableError(f"{post}: unparsed value in {line!r}") from None
+                if not math.isfinite(found[seed]):
+                    raise TableError(f"{post}: value that is not finite in {line!r}")
+    return found
+
+
 def nominal(values, rows, figure, corner):
     """The figure at the corner without mismatch, from any row that holds it."""
     found = {values[name][corner] for name, row in rows.items()
@@ -186,6 +214,18 @@ def failing(figures, rows, count):
     return dict(sorted(misses.items()))
 
 
+def run_fault(spec, bench, corner, seed):
+    """Why a run gave no figure, from its post script's error and ngspice's log."""
+    run = spec / bench / f"{corner}_sample_{seed}"
+    post = run / "post.log"
+    errors = [line.strip() for line in post.read_text().splitlines() if line.startswith("Error")] if post.is_file() else []
+    text = f"its post script stopped with \"{errors[-1]}\"" if errors else f"see {run / 'run.log'}"
+    log = run / "run.log"
+    if log.is_file() and "Transient op finished" in log.read_text(errors="replace"):
+        text += ", and ngspice reached one of its operating points only by its transient fallback"
+    return text
+
+
 # text
 
 def fingerprint(spec):
@@ -229,7 +269,13 @@ def corner_section(corner, folder, count, rows):
     spec = folder / "spec"
     values = read_values(spec / "values.csv")
     check_seeds(spec, corner, count)
-    figures = {name: samples(values, rows, rows[name]["figure"], corner) for name, *_ in FIGURES}
+    figures, from_logs = {}, []
+    for name, *_ in FIGURES:
+        figures[name] = samples(values, rows, rows[name]["figure"], corner)
+        # signoff leaves a row out of values.csv when any one of its samples gave no figure
+        if not figures[name]:
+            figures[name] = logged(spec, rows[name]["figure"], corner, count)
+            from_logs.append(name)
     for name, by_seed in figures.items():
         extra = sorted(set(by_seed) - set(range(1, count + 1)))
         if extra:
@@ -242,6 +288,10 @@ def corner_section(corner, folder, count, rows):
     text.append(paragraph(f"The run of {run_date(spec / 'values.csv')} UTC used the circuit of {commit_words()}, with "
                           f"{circuit_words(folder)} (netlist fingerprint {fingerprint(spec)}). It ran seeds 1 to "
                           f"{count}."))
+    if from_logs:
+        text += ["", paragraph(f"One or more samples of {words(from_logs)} gave no figure, so signoff left "
+                               f"{'these rows' if len(from_logs) > 1 else 'this row'} out of its table. Their figures "
+                               "are read from the post scripts' logs of the sample runs instead.")]
     text += ["", ".. list-table::", "   :header-rows: 1", ""]
     text += [f"   * - {heading}" if index == 0 else f"     - {heading}" for index, heading in
              enumerate(["Figure", "Row", "Limit", "Nominal", "Pass", "Mean", "Std. dev.", "Min (seed)", "Max (seed)"])]
@@ -275,6 +325,14 @@ def corner_section(corner, folder, count, rows):
                 by_seed = figures[name]
                 text.append(f"     - {form.format(by_seed[seed]) if seed in by_seed else 'no figure'}")
             text.append(f"     - {', '.join(names)}")
+        text.append("")
+        for seed in misses:
+            for bench in BENCHES:
+                lacking = [name for name, *_ in FIGURES if rows[name]["figure"].startswith(bench + ".")
+                           and seed not in figures[name]]
+                if lacking:
+                    text += [paragraph(f"Seed {seed} has no figure of the {bench} bench, so it misses "
+                                       f"{words(lacking)}. In that run {run_fault(spec, bench, corner, seed)}."), ""]
     text.append("")
     return text
 
