@@ -15,6 +15,9 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings_table import rows_of  # noqa: E402
+
 root = Path(__file__).resolve().parents[1]
 config = root / "signoff" / "biquad.toml"
 
@@ -45,18 +48,6 @@ def paragraph(text):
 
 
 # configuration
-
-def rows_of(path):
-    """Every [[spec]] row of a configuration and of the files it includes, by name."""
-    data = tomllib.loads(path.read_text())
-    rows = {}
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        rows.update(rows_of(root / name))
-    for row in data.get("spec", []):
-        rows[row["name"]] = row
-    return rows
-
 
 def corners_of(path):
     data = tomllib.loads(path.read_text())
