@@ -175,8 +175,9 @@ binding row failed. The cases below were found, and the design now carries their
        at 200 Hz, at 95 mV at 1 kHz.
      - Stated in the datasheet with the range sweep. A wider OTA linear range is a later
        improvement.
-     - ``make range`` (LP THD and gain against amplitude at 200 Hz and 1 kHz, tt) and the
-       datasheet, section Using the section.
+     - ``make range`` (LP THD and gain against amplitude at 200 Hz and 1 kHz, tt: 1% THD at
+       435 mV and at 91 mV peak with the extracted core) and the datasheet, section Using the
+       section.
    * - 19
      - minor
      - The bias comment gives 5 nA DAC units while the f0 DAC prints 40 nA an output at code 16

@@ -100,7 +100,10 @@ figure alone are held at tt. Every binding row of the specification that runs on
 and every row of the design review, is met on both netlists. The model's agreement with the
 transistors and the rows of the control logic are met in the extracted run. The crossings of the
 ranges, the 200-seed mismatch record and the large-signal range are recorded apart (Crossings of
-the ranges, Mismatch record and Large-signal range, in doc/). The datasheet (doc/datasheet.rst)
+the ranges, Mismatch record and Large-signal range, in doc/). Over 200 seeds at each corner every
+seed with a figure meets the specification's rows for f0 and Q, while the project's own notch rows
+miss in a few seeds (notch depth -19.8 dB in one seed at slow, NOTCH at 10 kHz -1.07 dB in one seed),
+and one seed at slow gave no figure at Q code 3. The datasheet (doc/datasheet.rst)
 gives the figures of the extracted run with their limits, the error budget of f0 and Q, and the
 f0 code to choose over temperature.
 
