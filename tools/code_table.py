@@ -9,8 +9,8 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError  # noqa: E402
-from model_bench import MODEL, TESTBENCH  # noqa: E402
+from measure import MeasureError, closest  # noqa: E402
+from model_bench import compile_model  # noqa: E402
 
 TEMPERATURES = (0, 27, 70)
 TARGET_HZ = 1000.0
@@ -42,7 +42,7 @@ def model_figures(binary, params, temp_c):
 
 
 def best_code(f0_by_code):
-    return min(f0_by_code, key=lambda code: (abs(f0_by_code[code] - TARGET_HZ), code))
+    return closest(f0_by_code.items(), TARGET_HZ)[0]
 
 
 def transistor_codes(params):
@@ -76,10 +76,7 @@ def main(argv=None):
     try:
         with tempfile.TemporaryDirectory() as folder:
             binary = Path(folder) / "model_tb.vvp"
-            compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(TESTBENCH)],
-                                      capture_output=True, text=True)
-            if compiled.returncode != 0:
-                raise MeasureError(f"iverilog: {compiled.stderr.strip()[:300]}")
+            compile_model(binary)
             figures = {(corner, temp): model_figures(binary, path, temp)
                        for corner, path in runs.items() for temp in TEMPERATURES}
         own_temperature = {corner: corner_temperature(path) for corner, path in runs.items()}

@@ -220,13 +220,18 @@ def write_parameters(params, path, corner):
 
 # model and transistors
 
-def run_model(params_file, folder, temp_c, qcode=1):
-    """The model's f0 and Q at each of the 32 codes, from its equations and from its own waveforms."""
-    binary = folder / "model_tb.vvp"
+def compile_model(binary):
+    """The model and its testbench, compiled by Icarus into binary."""
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(TESTBENCH)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog: {compiled.stderr.strip()[:300]}")
+
+
+def run_model(params_file, folder, temp_c, qcode=1):
+    """The model's f0 and Q at each of the 32 codes, from its equations and from its own waveforms."""
+    binary = folder / "model_tb.vvp"
+    compile_model(binary)
     arguments = ["vvp", "-n", str(binary), f"+params={params_file}", "+sweep", f"+qcode={qcode}", f"+temp={temp_c}"]
     done = subprocess.run(arguments, capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
