@@ -14,11 +14,11 @@ cells/vddda23.sp: cells/ota.sp cells/dda.sp tools/make_vddda23.py
 	$(PYTHON) tools/make_vddda23.py
 
 layout: cells/vddda23.sp
-	$(PYTHON) tools/draw_vddda23.py
+	$(PYTHON) layout/vddda23.py
 
 # own measure of LU.b and the wide-metal spacing on the drawn core
 rules: layout
-	$(PYTHON) tools/layout_rules.py build/gds/vddda23.gds vddda23 --judge
+	$(PYTHON) layout/rules.py build/gds/vddda23.gds vddda23 --judge
 
 build/ctrl/biquad_ctrl.sp: rtl/biquad_ctrl.sv tools/make_ctrl_netlist.py
 	$(PYTHON) tools/make_ctrl_netlist.py

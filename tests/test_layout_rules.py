@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 root = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(root / "tools"))
-import layout_rules  # noqa: E402
+sys.path.insert(0, str(root / "layout"))
+import rules as layout_rules  # noqa: E402
 
 # layer numbers written out here, so a wrong number in the script shows
 ACTIV = (1, 0)
@@ -216,7 +216,7 @@ def test_nothing_to_measure(tmp_path, groups, message):
 # command line
 
 def run(*args):
-    return subprocess.run([sys.executable, str(root / "tools" / "layout_rules.py"), *map(str, args)],
+    return subprocess.run([sys.executable, str(root / "layout" / "rules.py"), *map(str, args)],
                           capture_output=True, text=True, timeout=60)
 
 

@@ -241,7 +241,7 @@ def circuit_words(folder):
 def commit_words():
     git = ["git", "--no-optional-locks", "-C", str(root)]
     commit = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    paths = ["cells", "benches", "tools/make_vddda23.py", "tools/draw_vddda23.py", "tools/make_dacs.py"]
+    paths = ["cells", "benches", "tools/make_vddda23.py", "layout/vddda23.py", "tools/make_dacs.py"]
     changed = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no", "--", *paths],
                              capture_output=True, text=True, check=True)
     files = sorted(line[3:] for line in changed.stdout.splitlines())

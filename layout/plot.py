@@ -1,6 +1,6 @@
 """Writes doc/vddda23_layout.png from build/gds/vddda23.gds with the kit's layer colours.
 
-    python3 tools/plot_layout.py [GDS] [PNG]
+    python3 layout/plot.py [GDS] [PNG]
 """
 
 import os

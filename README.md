@@ -80,7 +80,7 @@ current, 5.01 nA at tt in the schematic run named under Results.
 
 ## Layout
 
-`tools/draw_vddda23.py` draws vddda23 with the kit's PCells and writes `build/gds/vddda23.gds`
+`layout/vddda23.py` draws vddda23 with the kit's PCells and writes `build/gds/vddda23.gds`
 (`make layout`). Devices stand in rows of units: each OTA's triplet in two rows of twelve units,
 point-symmetric, with dummies at the ends; each OTA's sixteen tail units in a 4 by 4 common-centroid
 grid; the NMOS and PMOS mirror units interdigitated; each buffer's (z, fb) and (p, n) pairs in one
@@ -322,7 +322,8 @@ then `signoff run` on every configuration in `signoff/`:
 | tb/ | the control logic's testbench and reset test, the model's testbench, and tb/run.sh that runs the first two |
 | flow/ | the stock-flow configuration, constraints and script of the control logic, with its timing at slow and fast |
 | benches/ | ngspice decks, one a bench, and the shared bench parts (section.sp, dut.sp with the static Q decode, dut_logic.sp with the control logic, sampler.sp) |
-| tools/ | measure.py (f0, Q, gain, THD, selectivity, settling), the generators make_dacs.py, make_vddda23.py, make_supply_branches.py and make_ctrl_netlist.py, model_bench.py, draw_vddda23.py, layout_rules.py, the table and plot scripts, crossings.toml and records.toml |
+| tools/ | measure.py (f0, Q, gain, THD, selectivity, settling), the generators make_dacs.py, make_vddda23.py, make_supply_branches.py and make_ctrl_netlist.py, model_bench.py, the table and plot scripts, crossings.toml and records.toml |
+| layout/ | one drawing script a drawn leaf (vddda23.py), the own rule script rules.py and the layout plot plot.py |
 | tests/ | tests of the Python scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | biquad.toml and core.toml, the locked limits they include, and the pending list |
 | doc/ | datasheet, design review table, failure notes, crossings, code table, records, plots |
