@@ -58,8 +58,7 @@ xvddda1 agnd x z x agnd agnd hpz hpz itail1 ib1 vcn vcp vdd 0 vddda
 xvddda4 agnd zb z vdd agnd y notchz notchz itail4 ib4 vcn vcp vdd 0 vddda
 lbz z zb 1g
 cbz zb inj 1
-xcz z 0 cap_cmim w=13.2u l=13.2u $ as xcz and cwz in the biquad
-cwz z 0 30f
+xzload z agnd 0 zload
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 .include qdac.sp
 .include vddda.sp
 .include vddda23.sp
+.include zload.sp
 
 .subckt biquad vdd vss agnd iref in lp bp hp notch f4 f3 f2 f1 f0 t1 t2 t3
 
@@ -20,17 +21,17 @@ xvddda1 agnd x z x agnd agnd hp hp itail1 ib1 vcn vcp vdd vss vddda
 * gm load at z, notch buffer z + y; the unused copy is dumped to vdd
 xvddda4 agnd z z vdd agnd y notch notch itail4 ib4 vcn vcp vdd vss vddda
 
-* integrating capacitors, 24 pF each, bottom plates to vss
-xc1 x vss cap_cmim w=126.5u l=126.5u
-xc2 y vss cap_cmim w=126.5u l=126.5u
+* integrating capacitors, 24 pF each
+xc1 x agnd cap_cmim w=126.5u l=126.5u $ bottom plate on agnd, the reference of every signal, so agnd ripple moves x with it
+xc2 y agnd cap_cmim w=126.5u l=126.5u $ as xc1
 
 * phase margin of the ota4 follower loop at z
-xcz z vss cap_cmim w=13.2u l=13.2u $ 0.26 pF; the gates of ota4 add about 0.6 pF
+xzload z agnd vss zload
 
-* estimated wire loads of the long nets
-cwx x vss 40f
-cwy y vss 40f
-cwz z vss 30f
+* estimated wire loads of the long nets; x and y are routed inside an agnd shield, because what
+* they still load to vss lets agnd ripple into lp and bp
+cwx x agnd 40f
+cwy y agnd 40f
 cwin in vss 20f
 cwagnd agnd vss 60f
 cwiref iref vss 100f

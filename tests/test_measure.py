@@ -247,3 +247,40 @@ def test_startup_cut_short_or_without_end_fails(tmp_path, capsys, stop):
     arguments = ["startup", str(tmp_path)] + (["--stop", stop] if stop else [])
     assert measure.main(arguments) == 1
     assert "measure failed" in capsys.readouterr().out
+
+
+# ripple rejection about agnd
+
+def copy_ripple(folder):
+    for name in ("reject_agnd.txt", "reject_vdd.txt"):
+        shutil.copy(cases / name, folder / name)
+
+
+def test_ripple_about_agnd(tmp_path):
+    copy_ripple(tmp_path)
+    figures = measure.reject_figures(tmp_path)
+    assert figures["agnd_to_lp_1khz_db"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["agnd_to_bp_1khz_db"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["agnd_to_hp_100hz_db"] == pytest.approx(20 * math.log10(0.003), abs=0.01)
+    assert figures["vdd_to_lp_1khz_db"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["vdd_to_notch_10khz_db"] == pytest.approx(-80.0, abs=0.01)
+
+
+def test_worst_output_changes_with_frequency(tmp_path):
+    copy_ripple(tmp_path)
+    figures = measure.reject_figures(tmp_path)
+    # lp leads at low frequency, hp (rising 20 dB a decade) at 10 kHz
+    assert figures["agnd_to_worst_100hz_db"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["agnd_to_worst_10khz_db"] == pytest.approx(20 * math.log10(0.3), abs=0.01)
+    assert figures["vdd_to_worst_1khz_db"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["vdd_to_worst_10khz_db"] == pytest.approx(20 * math.log10(0.05), abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["reject_agnd.txt", "reject_vdd.txt"])
+def test_ripple_table_missing_or_garbled_fails(tmp_path, capsys, name):
+    copy_ripple(tmp_path)
+    (tmp_path / name).unlink()
+    assert measure.main(["reject", str(tmp_path)]) == 1
+    shutil.copy(cases / "garbled_ac.txt", tmp_path / name)
+    assert measure.main(["reject", str(tmp_path)]) == 1
+    assert "measure failed" in capsys.readouterr().out

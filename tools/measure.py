@@ -231,6 +231,33 @@ def q_codes(folder, ratios=(21, 15, 10, 6)):
     return values
 
 
+OUTPUTS = ("lp", "bp", "hp", "notch")
+
+
+def rejection(folder, table, source, name, freqs):
+    """Gain from a ripple source to each output taken about agnd, in dB, and the worst output at each frequency."""
+    data = read_table(Path(folder) / table)
+    freq, agnd, ripple = column(data, "frequency"), column(data, "v(agnd)"), column(data, source)
+    if np.any(np.abs(ripple) == 0):
+        raise MeasureError(f"{table}: no ripple at {source}")
+    values = {}
+    for at, label in freqs:
+        gains = []
+        for output in OUTPUTS:
+            gain = gain_db(freq, (column(data, f"v({output})") - agnd) / ripple, at)
+            values[f"{name}_to_{output}_{label}_db"] = gain
+            gains.append(gain)
+        values[f"{name}_to_worst_{label}_db"] = worst(gains, key=lambda value: value)
+    return values
+
+
+def reject_figures(folder):
+    bands = [(100, "100hz"), (1000, "1khz"), (10e3, "10khz")]
+    figures = rejection(folder, "reject_agnd.txt", "v(agnds)", "agnd", bands)
+    figures.update(rejection(folder, "reject_vdd.txt", "v(vdd)", "vdd", bands))
+    return figures
+
+
 def trim_code(folder, target):
     """The code whose f0 lies closest to target, among the codeN.txt tables that a search wrote."""
     found = []
@@ -323,7 +350,7 @@ def noise_shares(path, tolerance=0.01):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["ac", "qcodes", "trim", "qsweep", "thd", "func", "startup", "lp1k", "noise"])
+    parser.add_argument("kind", choices=["ac", "qcodes", "trim", "qsweep", "thd", "func", "startup", "lp1k", "noise", "reject"])
     parser.add_argument("folder", type=Path)
     parser.add_argument("--freq", type=float, default=200.0)
     parser.add_argument("--start", type=float, default=0.0)
@@ -337,6 +364,8 @@ def main(argv=None):
     try:
         if arguments.kind == "ac":
             _figures(ac_figures(folder))
+        elif arguments.kind == "reject":
+            _figures(reject_figures(folder))
         elif arguments.kind == "qcodes":
             _figures(q_codes(folder))
         elif arguments.kind == "trim":

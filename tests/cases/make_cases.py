@@ -72,3 +72,34 @@ noise = [
 (here / "noise_shares.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in noise))
 (here / "noise_short.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in noise[:5]))
 (here / "noise_garbled.txt").write_text((here / "noise_shares.txt").read_text().replace("e-06", "x-06", 1))
+
+
+# ripple tables: outputs about agnd with known residuals; lp is the worst output at 100 Hz, hp at 10 kHz
+def write_ripple(name, source, ripple, agnd, residuals, points=20):
+    freq = np.logspace(1, 5, 4 * points + 1)
+    columns = {f"v({out})": agnd + ripple * residual(freq) for out, residual in residuals.items()}
+    columns["v(agnd)"] = agnd + 0 * freq
+    columns[f"v({source})"] = ripple + 0 * freq
+    header = ["frequency"] + [label for label in columns for _ in (0, 1)]
+    rows = [" ".join(header)]
+    for index, f in enumerate(freq):
+        cells = [f"{f:.8e}"]
+        for values in columns.values():
+            value = complex(values[index])
+            cells += [f"{value.real:.8e}", f"{value.imag:.8e}"]
+        rows.append(" ".join(cells))
+    (here / name).write_text("\n".join(rows) + "\n")
+
+
+write_ripple("reject_agnd.txt", "agnds", 2.0, 2.0, {
+    "lp": lambda f: 0.1 + 0 * f,
+    "bp": lambda f: 0.01j + 0 * f,
+    "hp": lambda f: 0.003j * f / 100,
+    "notch": lambda f: -0.001 + 0 * f,
+})
+write_ripple("reject_vdd.txt", "vdd", 1.0, 0.05, {
+    "lp": lambda f: 0.01 + 0 * f,
+    "bp": lambda f: 0.001j + 0 * f,
+    "hp": lambda f: 0.0005j * f / 100,
+    "notch": lambda f: -0.0001 + 0 * f,
+})
