@@ -1,24 +1,41 @@
 .subckt ota inp inn z zc itail vcn vcp vdd vss
 
-* tail reference, eight units of 400 um2 each; hv against leakage at fast, area for matching
-xtail_diode_1 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_diode_2 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_diode_3 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_diode_4 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_diode_5 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_diode_6 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_diode_7 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_diode_8 itail itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+* tail reference, sixteen half units of 200 um2 gate each; hv against leakage at fast, area for matching
+* every tail device is a half unit (ng=2 of 10u fingers), so each set of units can be placed about one centroid
+xtail_diode_1 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_2 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_3 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_4 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_5 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_6 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_7 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_8 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_9 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_10 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_11 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_12 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_13 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_14 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_15 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_diode_16 itail itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
 
-* tails split 2:3:3
-xtail_center_1 source_center itail vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
-xtail_center_2 source_center itail vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u
-xtail_plus_1 source_plus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_plus_2 source_plus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_plus_3 source_plus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_minus_1 source_minus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_minus_2 source_minus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xtail_minus_3 source_minus itail vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+* tails split 2:3:3, four, six and six half units
+xtail_center_1 source_center itail vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
+xtail_center_2 source_center itail vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
+xtail_center_3 source_center itail vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
+xtail_center_4 source_center itail vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
+xtail_plus_1 source_plus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_plus_2 source_plus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_plus_3 source_plus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_plus_4 source_plus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_plus_5 source_plus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_plus_6 source_plus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_minus_1 source_minus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_minus_2 source_minus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_minus_3 source_minus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_minus_4 source_minus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_minus_5 source_minus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xtail_minus_6 source_minus itail vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
 
 * input triplet, 5u x 5u units: w/l 1 keeps ic below 0.1 at 82 na, area for offset and 1/f
 xpair_center_p drain_p inp source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u

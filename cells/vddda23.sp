@@ -3,22 +3,38 @@
 .subckt vddda23 in x y zc2 bp lp fb2 fb3 itail2 itail3 ibias2 ibias3 agnd vcn vcp vdd vss
 
 * ota2
-xota2_tail_diode_1 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_diode_2 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_diode_3 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_diode_4 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_diode_5 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_diode_6 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_diode_7 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_diode_8 itail2 itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_center_1 ota2_source_center itail2 vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
-xota2_tail_center_2 ota2_source_center itail2 vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u
-xota2_tail_plus_1 ota2_source_plus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_plus_2 ota2_source_plus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_plus_3 ota2_source_plus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_minus_1 ota2_source_minus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_minus_2 ota2_source_minus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota2_tail_minus_3 ota2_source_minus itail2 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota2_tail_diode_1 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_2 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_3 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_4 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_5 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_6 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_7 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_8 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_9 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_10 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_11 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_12 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_13 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_14 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_15 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_diode_16 itail2 itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_center_1 ota2_source_center itail2 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
+xota2_tail_center_2 ota2_source_center itail2 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
+xota2_tail_center_3 ota2_source_center itail2 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
+xota2_tail_center_4 ota2_source_center itail2 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
+xota2_tail_plus_1 ota2_source_plus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_plus_2 ota2_source_plus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_plus_3 ota2_source_plus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_plus_4 ota2_source_plus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_plus_5 ota2_source_plus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_plus_6 ota2_source_plus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_minus_1 ota2_source_minus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_minus_2 ota2_source_minus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_minus_3 ota2_source_minus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_minus_4 ota2_source_minus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_minus_5 ota2_source_minus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota2_tail_minus_6 ota2_source_minus itail2 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
 xota2_pair_center_p ota2_drain_p in ota2_source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 xota2_pair_center_n ota2_drain_n y ota2_source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 xota2_pair_plus_p_1 ota2_drain_p in ota2_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
@@ -103,22 +119,38 @@ xdda2_cascode_n_o bp vcn dda2_sink_o vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as
 xdda2_cw bp vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * ota3
-xota3_tail_diode_1 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_diode_2 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_diode_3 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_diode_4 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_diode_5 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_diode_6 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_diode_7 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_diode_8 itail3 itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_center_1 ota3_source_center itail3 vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
-xota3_tail_center_2 ota3_source_center itail3 vss vss sg13_hv_nmos w=38u l=10u ng=4 ad=5.51p as=8.265p pd=40.32u ps=60.48u
-xota3_tail_plus_1 ota3_source_plus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_plus_2 ota3_source_plus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_plus_3 ota3_source_plus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_minus_1 ota3_source_minus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_minus_2 ota3_source_minus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
-xota3_tail_minus_3 ota3_source_minus itail3 vss vss sg13_hv_nmos w=40u l=10u ng=4 ad=5.8p as=8.7p pd=42.32u ps=63.48u
+xota3_tail_diode_1 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_2 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_3 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_4 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_5 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_6 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_7 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_8 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_9 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_10 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_11 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_12 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_13 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_14 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_15 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_diode_16 itail3 itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_center_1 ota3_source_center itail3 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u $ 5% narrower: flattens the triplet's gm ripple, 1% range 78 to 85 mv
+xota3_tail_center_2 ota3_source_center itail3 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
+xota3_tail_center_3 ota3_source_center itail3 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
+xota3_tail_center_4 ota3_source_center itail3 vss vss sg13_hv_nmos w=19u l=10u ng=2 ad=2.755p as=5.51p pd=20.16u ps=40.32u
+xota3_tail_plus_1 ota3_source_plus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_plus_2 ota3_source_plus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_plus_3 ota3_source_plus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_plus_4 ota3_source_plus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_plus_5 ota3_source_plus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_plus_6 ota3_source_plus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_minus_1 ota3_source_minus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_minus_2 ota3_source_minus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_minus_3 ota3_source_minus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_minus_4 ota3_source_minus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_minus_5 ota3_source_minus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
+xota3_tail_minus_6 ota3_source_minus itail3 vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=2.9p as=5.8p pd=21.16u ps=42.32u
 xota3_pair_center_p ota3_drain_p x ota3_source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 xota3_pair_center_n ota3_drain_n agnd ota3_source_center vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 xota3_pair_plus_p_1 ota3_drain_p x ota3_source_plus vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
@@ -197,4 +229,81 @@ xdda3_sink_d dda3_sink_d dda3_sink_gate vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0
 xdda3_sink_o dda3_sink_o dda3_sink_gate vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ unit
 xdda3_cascode_n_o lp vcn dda3_sink_o vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ same
 xdda3_cw lp vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
+
+* dummies at the ends of the drawn rows, every terminal on its rail
+xdummy_tail_1 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_2 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_3 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_4 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_5 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_6 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_7 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_8 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_9 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_10 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_11 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_12 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_13 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_14 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_15 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_tail_16 vss vss vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdummy_pair_1 vss vss vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xdummy_pair_2 vss vss vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xdummy_pair_3 vss vss vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xdummy_pair_4 vss vss vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xdummy_sink_1 vss vss vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
+xdummy_sink_2 vss vss vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
+xdummy_source_1 vdd vdd vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
+xdummy_source_2 vdd vdd vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
+xdummy_dda_bias_1 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_2 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_3 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_4 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_5 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_6 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_7 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_8 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_9 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_10 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_11 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_12 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_13 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_14 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_pair_1 vss vss vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_pair_2 vss vss vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_pair_3 vss vss vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_pair_4 vss vss vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_sink_1 vss vss vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdummy_dda_sink_2 vss vss vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdummy_dda_sink_3 vss vss vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdummy_dda_sink_4 vss vss vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdummy_dda_source_1 vdd vdd vdd vdd sg13_lv_pmos w=6u l=10u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xdummy_dda_source_2 vdd vdd vdd vdd sg13_lv_pmos w=6u l=10u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xdummy_dda_source_3 vdd vdd vdd vdd sg13_lv_pmos w=6u l=10u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xdummy_dda_source_4 vdd vdd vdd vdd sg13_lv_pmos w=6u l=10u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+
+* ties of the drawn rows
+xtie_sub_1 vss vss ptap1 w=196.74u l=0.78u
+xtie_sub_2 vss vss ptap1 w=196.74u l=0.78u
+xtie_sub_3 vss vss ptap1 w=196.74u l=0.78u
+xtie_sub_4 vss vss ptap1 w=196.74u l=0.78u
+xtie_sub_5 vss vss ptap1 w=196.74u l=0.78u
+xtie_sub_6 vss vss ptap1 w=164.18u l=0.78u
+xtie_sub_7 vss vss ptap1 w=102.42u l=0.78u
+xtie_sub_8 vss vss ptap1 w=102.42u l=0.78u
+xtie_sub_9 vss vss ptap1 w=102.42u l=0.78u
+xtie_sub_10 vss vss ptap1 w=102.42u l=0.78u
+xtie_sub_11 vss vss ptap1 w=102.42u l=0.78u
+xtie_sub_12 vss vss ptap1 w=102.42u l=0.78u
+xtie_sub_13 vss vss ptap1 w=33.7u l=0.78u
+xtie_sub_14 vss vss ptap1 w=33.7u l=0.78u
+xtie_sub_15 vss vss ptap1 w=22.02u l=0.78u
+xtie_sub_16 vss vss ptap1 w=22.02u l=0.78u
+xtie_sub_17 vss vss ptap1 w=11.46u l=0.78u
+xtie_sub_18 vss vss ptap1 w=11.46u l=0.78u
+xtie_well_1 vdd vdd ntap1 w=192.66u l=1u
+xtie_well_2 vdd vdd ntap1 w=57.3u l=1u
+xtie_well_3 vdd vdd ntap1 w=57.3u l=1u
+xtie_well_4 vdd vdd ntap1 w=12.3u l=1u
+xtie_well_5 vdd vdd ntap1 w=10.02u l=1u
 .ends vddda23

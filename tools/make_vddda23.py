@@ -19,6 +19,26 @@ PARTS = [
     ("dda", "dda3", {"z": "y", "n": "agnd", "p": "agnd", "w": "lp", "fb": "fb3", "ibias": "ibias3"}, False),
 ]
 SHARED = {"vcn", "vcp", "vdd", "vss"}
+
+# dummies at the row ends of the drawn core, (stem, count, model, w, l); layout/vddda23.py places them by name
+DUMMIES = [
+    ("tail", 16, "sg13_hv_nmos", 10, 10),
+    ("pair", 4, "sg13_lv_nmos", 5, 5),
+    ("sink", 2, "sg13_hv_nmos", 7, 10),
+    ("source", 2, "sg13_lv_pmos", 2.94, 10),
+    ("dda_bias", 14, "sg13_hv_nmos", 2, 10),
+    ("dda_pair", 4, "sg13_lv_nmos", 4, 2),
+    ("dda_sink", 4, "sg13_hv_nmos", 1, 4),
+    ("dda_source", 4, "sg13_lv_pmos", 6, 10),
+]
+DIFFUSION = 0.29
+
+# substrate and well ties as drawn, (name, model, rail, widths, length); both ends sit on the rail
+# in simulation, and layout/klvs.py moves the far end onto the substrate or well net
+TIES = [
+    ("sub", "ptap1", "vss", [196.74] * 5 + [164.18] + [102.42] * 6 + [33.7] * 2 + [22.02] * 2 + [11.46] * 2, 0.78),
+    ("well", "ntap1", "vdd", [192.66, 57.3, 57.3, 12.3, 10.02], 1.0),
+]
 NODES = {"x": None, "c": 2, "r": 2, "l": 2}
 
 
@@ -65,11 +85,32 @@ def flatten(cell, prefix, mapping, drop_copy):
     return out
 
 
+def dummies():
+    lines = []
+    for stem, count, model, width, length in DUMMIES:
+        rail = "vdd" if model.endswith("pmos") else "vss"
+        area, perimeter = width * DIFFUSION, 2 * (width + DIFFUSION)
+        for index in range(1, count + 1):
+            lines.append(f"xdummy_{stem}_{index} {rail} {rail} {rail} {rail} {model} w={width:g}u l={length:g}u ng=1 "
+                         f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u")
+    return lines
+
+
+def ties():
+    lines = []
+    for name, model, rail, widths, length in TIES:
+        for index, width in enumerate(widths, 1):
+            lines.append(f"xtie_{name}_{index} {rail} {rail} {model} w={width:g}u l={length:g}u")
+    return lines
+
+
 def main():
     lines = ["* vddda2 and vddda3 as one leaf, flattened by tools/make_vddda23.py from ota.sp and dda.sp; edit those", "",
              f".subckt vddda23 {PORTS}"]
     for cell, prefix, mapping, drop_copy in PARTS:
         lines += ["", f"* {prefix}", *flatten(cell, prefix, mapping, drop_copy)]
+    lines += ["", "* dummies at the ends of the drawn rows, every terminal on its rail", *dummies()]
+    lines += ["", "* ties of the drawn rows", *ties()]
     lines.append(".ends vddda23")
     write_or_check(cells / "vddda23.sp", "\n".join(lines) + "\n", "tools/make_vddda23.py", "ota.sp and dda.sp")
 
