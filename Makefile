@@ -1,7 +1,8 @@
 PYTHON ?= python3
+DRAWN := vddda23
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells cases main crossings layout rules flow generated test signoff check clean
+.PHONY: all cells cases main crossings layout rules klvs flow generated test signoff check clean
 
 all: cells
 
@@ -20,6 +21,10 @@ layout: cells/vddda23.sp
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/vddda23.gds vddda23 --judge
 
+# the kit's KLayout LVS deck on every drawn leaf, beside signoff's Magic and netgen
+klvs: layout
+	@status=0; for cell in $(DRAWN); do $(PYTHON) layout/klvs.py $$cell || status=1; done; exit $$status
+
 build/ctrl/biquad_ctrl.sp: rtl/biquad_ctrl.sv tools/make_ctrl_netlist.py
 	$(PYTHON) tools/make_ctrl_netlist.py
 
@@ -34,14 +39,14 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 # whole circuit at the typical corner
-main: cells
+main: cells layout
 	signoff sim signoff/biquad.toml func --corner tt
 
 CROSSINGS := fast_hot_low slow_cold_high ss_bcs ff_wcs
 CROSSING_BENCHES := ota dda bias f0dac qdac ac stab trim
 
 # block benches at the crossings of the ranges, outside CI
-crossings: cells
+crossings: cells layout
 	@status=0; for corner in $(CROSSINGS); do \
 	  signoff sim tools/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner -j 3 || status=$$?; \
@@ -65,7 +70,8 @@ range: cells layout
 	@status=0; signoff sim tools/records.toml range noise --corner tt -j 3 --out build/range || status=$$?; \
 	$(PYTHON) tools/range_table.py table build/range doc/range.rst doc/extracted/thd_vs_amplitude.png && exit $$status
 
-# model testbench in Icarus and in Verilator, which must print the same figures; and the f0 code
+# model testbench in Icarus and in Verilator, which must print the same figures and refuse the same
+# bad parameter files and an unconnected temperature; and the f0 code
 # to choose at each corner and temperature, from the parameter files of the model bench's runs
 .PHONY: model codes
 MODEL_PARAMS ?= tests/cases/model_params_tt.txt
@@ -82,8 +88,24 @@ model:
 	grep '^model ' build/model/verilator.log > build/model/verilator.txt
 	test $$(wc -l < build/model/icarus.txt) -eq 12
 	diff build/model/icarus.txt build/model/verilator.txt
+	@for params in tests/cases/model_params_bad_*.txt; do \
+	  vvp -n build/model/model_tb.vvp +params=$$params > build/model/bad_icarus.log 2>&1 && { echo "$$params: Icarus ran"; exit 1; }; \
+	  build/model/verilator/model_tb +params=$$params > build/model/bad_verilator.log 2>&1 && { echo "$$params: Verilator ran"; exit 1; }; \
+	  grep '^biquad_model: error' build/model/bad_icarus.log > build/model/bad_icarus.txt || { echo "$$params: no error"; exit 1; }; \
+	  grep '^biquad_model: error' build/model/bad_verilator.log | diff build/model/bad_icarus.txt - || exit 1; \
+	  ! grep -h '^model ' build/model/bad_icarus.log build/model/bad_verilator.log || exit 1; \
+	done; echo "every bad parameter file stopped both simulators with the same errors"
+	verilator --binary --timing -Wall -Wno-UNUSEDSIGNAL -j 2 --top-module model_tb -GTEMP_PORT=0 \
+	  -Mdir build/model/verilator_unconnected -o model_tb model/biquad_model.sv tb/model_tb.sv > build/model/verilator_unconnected_build.log
+	! build/model/verilator_unconnected/model_tb +params=$(MODEL_PARAMS) > build/model/unconnected.log 2>&1
+	grep -q 'temp_c reads -1000 C' build/model/unconnected.log
 
-codes:
+# a corner whose parameter file is missing, as on a fresh clone, gets its own run of the model bench
+$(MODEL_RUNS)/%/model_params.txt: | cells layout
+	signoff sim signoff/biquad.toml model --corner $* --out build/codes/$*
+	mkdir -p $(@D) && cp build/codes/$*/spec/model/$*/model_params.txt build/codes/$*/spec/model/$*/codes.csv $(@D)/
+
+codes: $(foreach corner,tt slow fast,$(MODEL_RUNS)/$(corner)/model_params.txt)
 	$(PYTHON) tools/code_table.py doc/code_table.rst $(foreach corner,tt slow fast,$(corner)=$(MODEL_RUNS)/$(corner)/model_params.txt)
 
 generated:
@@ -97,7 +119,7 @@ test: generated
 signoff: cells layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit $$?; done
 
-check: test rules model signoff
+check: test rules klvs model signoff
 
 clean:
 	rm -rf build

@@ -2,8 +2,9 @@
 .include section.sp
 .include ../build/ctrl/biquad_ctrl.sp
 
-* reset released at trst; the first write goes to (code1, qcode1), the second to (code2, qcode2)
-.param trst=20u twrite1=40u twrite2=80u
+* reset released at trst; the first write goes to (code1, qcode1), the second to (code2, qcode2);
+* the data lead each rising wr edge by tsetup, and wr stays high for twidth
+.param trst=20u twrite1=40u twrite2=80u tsetup=1u twidth=1u
 .param code1=0 qcode1=3 code2=16 qcode2=1
 .func bit(value, position) {floor(value/2**position) - 2*floor(value/2**(position+1))}
 
@@ -21,17 +22,17 @@ cwt1 t1 0 5f
 cwt2 t2 0 5f
 cwt3 t3 0 5f
 
-* host: reset, then data 1 us ahead of each rising wr edge, held to the next write; 1 ns edges, 1 kohm
+* host: reset, then data ahead of each rising wr edge, held to the next write; 1 ns edges, 1 kohm
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
-vwr wrs 0 pwl(0 0 {twrite1} 0 {twrite1+1n} {vdd} {twrite1+1u} {vdd} {twrite1+1u+1n} 0
-+ {twrite2} 0 {twrite2+1n} {vdd} {twrite2+1u} {vdd} {twrite2+1u+1n} 0)
-vc4 c4s 0 pwl(0 0 {twrite1-1u} 0 {twrite1-1u+1n} {vdd*bit(code1,4)} {twrite2-1u} {vdd*bit(code1,4)} {twrite2-1u+1n} {vdd*bit(code2,4)})
-vc3 c3s 0 pwl(0 0 {twrite1-1u} 0 {twrite1-1u+1n} {vdd*bit(code1,3)} {twrite2-1u} {vdd*bit(code1,3)} {twrite2-1u+1n} {vdd*bit(code2,3)})
-vc2 c2s 0 pwl(0 0 {twrite1-1u} 0 {twrite1-1u+1n} {vdd*bit(code1,2)} {twrite2-1u} {vdd*bit(code1,2)} {twrite2-1u+1n} {vdd*bit(code2,2)})
-vc1 c1s 0 pwl(0 0 {twrite1-1u} 0 {twrite1-1u+1n} {vdd*bit(code1,1)} {twrite2-1u} {vdd*bit(code1,1)} {twrite2-1u+1n} {vdd*bit(code2,1)})
-vc0 c0s 0 pwl(0 0 {twrite1-1u} 0 {twrite1-1u+1n} {vdd*bit(code1,0)} {twrite2-1u} {vdd*bit(code1,0)} {twrite2-1u+1n} {vdd*bit(code2,0)})
-vq1 q1s 0 pwl(0 0 {twrite1-1u} 0 {twrite1-1u+1n} {vdd*bit(qcode1,1)} {twrite2-1u} {vdd*bit(qcode1,1)} {twrite2-1u+1n} {vdd*bit(qcode2,1)})
-vq0 q0s 0 pwl(0 0 {twrite1-1u} 0 {twrite1-1u+1n} {vdd*bit(qcode1,0)} {twrite2-1u} {vdd*bit(qcode1,0)} {twrite2-1u+1n} {vdd*bit(qcode2,0)})
+vwr wrs 0 pwl(0 0 {twrite1} 0 {twrite1+1n} {vdd} {twrite1+twidth} {vdd} {twrite1+twidth+1n} 0
++ {twrite2} 0 {twrite2+1n} {vdd} {twrite2+twidth} {vdd} {twrite2+twidth+1n} 0)
+vc4 c4s 0 pwl(0 0 {twrite1-tsetup} 0 {twrite1-tsetup+1n} {vdd*bit(code1,4)} {twrite2-tsetup} {vdd*bit(code1,4)} {twrite2-tsetup+1n} {vdd*bit(code2,4)})
+vc3 c3s 0 pwl(0 0 {twrite1-tsetup} 0 {twrite1-tsetup+1n} {vdd*bit(code1,3)} {twrite2-tsetup} {vdd*bit(code1,3)} {twrite2-tsetup+1n} {vdd*bit(code2,3)})
+vc2 c2s 0 pwl(0 0 {twrite1-tsetup} 0 {twrite1-tsetup+1n} {vdd*bit(code1,2)} {twrite2-tsetup} {vdd*bit(code1,2)} {twrite2-tsetup+1n} {vdd*bit(code2,2)})
+vc1 c1s 0 pwl(0 0 {twrite1-tsetup} 0 {twrite1-tsetup+1n} {vdd*bit(code1,1)} {twrite2-tsetup} {vdd*bit(code1,1)} {twrite2-tsetup+1n} {vdd*bit(code2,1)})
+vc0 c0s 0 pwl(0 0 {twrite1-tsetup} 0 {twrite1-tsetup+1n} {vdd*bit(code1,0)} {twrite2-tsetup} {vdd*bit(code1,0)} {twrite2-tsetup+1n} {vdd*bit(code2,0)})
+vq1 q1s 0 pwl(0 0 {twrite1-tsetup} 0 {twrite1-tsetup+1n} {vdd*bit(qcode1,1)} {twrite2-tsetup} {vdd*bit(qcode1,1)} {twrite2-tsetup+1n} {vdd*bit(qcode2,1)})
+vq0 q0s 0 pwl(0 0 {twrite1-tsetup} 0 {twrite1-tsetup+1n} {vdd*bit(qcode1,0)} {twrite2-tsetup} {vdd*bit(qcode1,0)} {twrite2-tsetup+1n} {vdd*bit(qcode2,0)})
 rc4 c4s c4 1k
 rc3 c3s c3 1k
 rc2 c2s c2 1k

@@ -6,6 +6,10 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include dut_logic.sp
+
+* reset and both writes within the first 0.6 us, at legal timing, so that the logic sits still for the
+* rest of the run; spread over 80 us, their edges cost as many time steps as half a millisecond of the run
+.param trst=100n twrite1=300n twrite2=500n tsetup=50n twidth=50n
 .param vdd=1.2 vagnd=0.6 iref=50n
 .options method=gear reltol=1e-4
 
@@ -14,9 +18,9 @@ vsup vdd 0 {vdd}
 vin tone 0 dc {vagnd} sin({vagnd} 25m 200 0 0 0)
 vtone src tone dc 0 sin(0 25m 5k 0 0 0)
 
-* 16 kHz sample clock, 10 ns edges through 1 kohm
-vclk clks 0 pulse({vdd} 0 31.25u 10n 10n 31.23u 62.5u)
-vclkb clkbs 0 pulse(0 {vdd} 31.25u 10n 10n 31.23u 62.5u)
+* 16 kHz sample clock, 1 us edges through 1 kohm; 10 ns edges take a quarter more time steps
+vclk clks 0 pulse({vdd} 0 31.25u 1u 1u 29.25u 62.5u)
+vclkb clkbs 0 pulse(0 {vdd} 31.25u 1u 1u 29.25u 62.5u)
 rclk clks clk 1k
 rclkb clkbs clkb 1k
 
@@ -26,6 +30,7 @@ rclkb clkbs clkb 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(lp) v(hp)
 tran 2u 7.5m 0 2u
 wrdata func.txt v(lp) v(hp)
 .endc

@@ -9,7 +9,8 @@ module biquad_model #(
   input  real        vin,
   input  logic [4:0] f,
   input  logic [3:1] t,
-  input  real        temp_c,
+  // an unconnected temperature reads below absolute zero and stops the model, where 0 would pass
+  input  real        temp_c = -1000.0,
   output real        lp,
   output real        bp,
   output real        hp,
@@ -29,53 +30,202 @@ module biquad_model #(
   real qdac_ratio [0:3];
   real c1_f, c2_f, cload_x_f, cload_y_f;
   real param_temp_c;
-  int  found;
 
-  function automatic void set_parameter(string name, real value);
-    int index;
-    found++;
-    if (name == "temp_c") param_temp_c = value;
-    else if (name == "ota_ref_a") ota_ref_a = value;
-    else if (name == "ota_gm_per_a") ota_gm_per_a = value;
-    else if (name == "ota_gm_per_a_slope") ota_gm_per_a_slope = value;
-    else if (name == "ota_delay_s") ota_delay_s = value;
-    else if (name == "ota_delay_exponent") ota_delay_exponent = value;
-    else if (name == "ota_gmro") ota_gmro = value;
-    else if (name == "c1_f") c1_f = value;
-    else if (name == "c2_f") c2_f = value;
-    else if (name == "cload_x_f") cload_x_f = value;
-    else if (name == "cload_y_f") cload_y_f = value;
-    else if ($sscanf(name, "qdac_ratio%d", index) == 1 && index >= 0 && index <= 3) qdac_ratio[index] = value;
-    else begin
-      found--;
-      for (int output_number = 2; output_number <= 4; output_number++) begin
-        if (name == $sformatf("dac%0d_base_a", output_number)) begin
-          dac_base[output_number] = value;
-          found++;
-        end
-        for (int bit_number = 0; bit_number <= 4; bit_number++)
-          if (name == $sformatf("dac%0d_bit%0d_a", output_number, bit_number)) begin
-            dac_bit[output_number][bit_number] = value;
-            found++;
-          end
+  // every name the file must hold once, with the line it was read from
+  localparam int COUNT = 33;
+  string names [0:COUNT-1];
+  real   values [0:COUNT-1];
+  int    lines [0:COUNT-1];
+  string path;
+  int    errors;
+  int    named;
+
+  function automatic void add_name(string name);
+    names[named] = name;
+    named += 1;
+  endfunction
+
+  function automatic void list_names();
+    named = 0;
+    add_name("temp_c");
+    for (int output_number = 2; output_number <= 4; output_number++) begin
+      add_name($sformatf("dac%0d_base_a", output_number));
+      for (int bit_number = 0; bit_number <= 4; bit_number++)
+        add_name($sformatf("dac%0d_bit%0d_a", output_number, bit_number));
+    end
+    add_name("ota_ref_a");
+    add_name("ota_gm_per_a");
+    add_name("ota_gm_per_a_slope");
+    add_name("ota_delay_s");
+    add_name("ota_delay_exponent");
+    add_name("ota_gmro");
+    for (int code = 0; code <= 3; code++) add_name($sformatf("qdac_ratio%0d", code));
+    add_name("c1_f");
+    add_name("c2_f");
+    add_name("cload_x_f");
+    add_name("cload_y_f");
+  endfunction
+
+  function automatic int index_of(string name);
+    for (int index = 0; index < COUNT; index++)
+      if (names[index] == name) return index;
+    return -1;
+  endfunction
+
+  function automatic real value_of(string name);
+    return values[index_of(name)];
+  endfunction
+
+  function automatic bit is_digit(byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  // a plain decimal number such as -1.25e-9: no comma, no unit, no nan or inf
+  function automatic bit is_number(string text);
+    int position, digits;
+    position = 0;
+    digits = 0;
+    if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+    while (position < text.len() && is_digit(text[position])) begin
+      position++;
+      digits++;
+    end
+    if (position < text.len() && text[position] == ".") begin
+      position++;
+      while (position < text.len() && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+    if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+      position++;
+      if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+      digits = 0;
+      while (position < text.len() && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+      if (digits == 0) return 0;
+    end
+    return position == text.len();
+  endfunction
+
+  function automatic bit finite(real value);
+    return value == value && value - value == 0.0;
+  endfunction
+
+  function automatic void reject(int line_number, string what);
+    errors++;
+    if (line_number > 0) $display("biquad_model: error: %s line %0d: %s", path, line_number, what);
+    else $display("biquad_model: error: %s: %s", path, what);
+  endfunction
+
+  // words of a line, up to three; $sscanf can't count them alike in every simulator
+  string words [0:2];
+  int    word_count;
+
+  function automatic void split(string line);
+    int start;
+    word_count = 0;
+    start = -1;
+    for (int position = 0; position <= line.len(); position++) begin
+      bit blank;
+      // space, tab, line feed and carriage return, by number, since Icarus reads "\r" as r
+      blank = position == line.len() || line[position] == 8'd32 || line[position] == 8'd9
+              || line[position] == 8'd10 || line[position] == 8'd13;
+      if (!blank && start < 0) start = position;
+      if (blank && start >= 0) begin
+        if (word_count < 3) words[word_count] = line.substr(start, position - 1);
+        word_count += 1;
+        start = -1;
       end
     end
   endfunction
 
+  function automatic void read_line(string line, int line_number);
+    string name, number, what;
+    int index;
+    split(line);
+    if (word_count == 0) return;
+    name = words[0];
+    number = words[1];
+    if (name[0] == "#") return;
+    index = index_of(name);
+    what = "";
+    if (word_count == 1) what = $sformatf("%s has no value", name);
+    else if (word_count > 2) what = $sformatf("%s: more than a value", name);
+    else if (index < 0) what = $sformatf("unknown parameter %s", name);
+    else if (!is_number(number)) what = $sformatf("%s: '%s' is not a number", name, number);
+    else if (lines[index] != 0) what = $sformatf("%s given again, first on line %0d", name, lines[index]);
+    if (what != "") reject(line_number, what);
+    else begin
+      values[index] = number.atoreal();
+      lines[index] = line_number;
+    end
+  endfunction
+
+  // each value in its physical range; a q dac leg adds current, so the ratios fall with the code
+  function automatic void check_values();
+    for (int index = 0; index < COUNT; index++) begin
+      string name;
+      real value;
+      name = names[index];
+      value = values[index];
+      if (lines[index] == 0) reject(0, $sformatf("no %s", name));
+      else if (name == "temp_c" && value <= -KELVIN)
+        reject(lines[index], $sformatf("temp_c %g is below absolute zero", value));
+      else if ((name.substr(0, 2) == "dac" || name == "ota_ref_a" || name == "ota_gm_per_a" || name == "ota_gmro"
+                || name.substr(0, 9) == "qdac_ratio" || name == "c1_f" || name == "c2_f") && value <= 0)
+        reject(lines[index], $sformatf("%s %g is not positive", name, value));
+      else if ((name == "ota_delay_s" || name == "cload_x_f" || name == "cload_y_f") && value < 0)
+        reject(lines[index], $sformatf("%s %g is negative", name, value));
+    end
+    for (int code = 1; code <= 3; code++) begin
+      int index;
+      index = index_of($sformatf("qdac_ratio%0d", code));
+      if (lines[index] != 0 && lines[index - 1] != 0 && values[index] >= values[index - 1])
+        reject(lines[index], $sformatf("qdac_ratio%0d %g is not below qdac_ratio%0d %g", code, values[index],
+                                       code - 1, values[index - 1]));
+    end
+  endfunction
+
   initial begin
-    string path, line, name;
-    real value;
-    int file;
+    string line;
+    int file, line_number;
+    list_names();
+    for (int index = 0; index < COUNT; index++) lines[index] = 0;
+    errors = 0;
     path = PARAMS;
     void'($value$plusargs("params=%s", path));
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "biquad_model: can't open the parameter file '%s'", path);
-    found = 0;
-    while ($fgets(line, file) > 0)
-      if ($sscanf(line, "%s %f", name, value) == 2) set_parameter(name, value);
+    line_number = 0;
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      read_line(line, line_number);
+    end
     $fclose(file);
-    // 3 dac outputs of 6 figures, 4 q ratios, 4 capacitances and 7 more
-    if (found != 33) $fatal(1, "biquad_model: %s holds %0d of the 33 parameters", path, found);
+    check_values();
+    if (errors != 0) $fatal(1, "biquad_model: %s: errors in the parameter file: %0d", path, errors);
+
+    param_temp_c = value_of("temp_c");
+    for (int output_number = 2; output_number <= 4; output_number++) begin
+      dac_base[output_number] = value_of($sformatf("dac%0d_base_a", output_number));
+      for (int bit_number = 0; bit_number <= 4; bit_number++)
+        dac_bit[output_number][bit_number] = value_of($sformatf("dac%0d_bit%0d_a", output_number, bit_number));
+    end
+    ota_ref_a = value_of("ota_ref_a");
+    ota_gm_per_a = value_of("ota_gm_per_a");
+    ota_gm_per_a_slope = value_of("ota_gm_per_a_slope");
+    ota_delay_s = value_of("ota_delay_s");
+    ota_delay_exponent = value_of("ota_delay_exponent");
+    ota_gmro = value_of("ota_gmro");
+    for (int code = 0; code <= 3; code++) qdac_ratio[code] = value_of($sformatf("qdac_ratio%0d", code));
+    c1_f = value_of("c1_f");
+    c2_f = value_of("c2_f");
+    cload_x_f = value_of("cload_x_f");
+    cload_y_f = value_of("cload_y_f");
   end
 
   // tuning currents and their gm
@@ -145,19 +295,23 @@ module biquad_model #(
     c0th = (g1 + gx) * gy + g2 * g3;
     f0_hz = $sqrt(c0th / c2nd) / (2 * PI);
     q = $sqrt(c0th * c2nd) / c1st;
+    if (!(finite(f0_hz) && finite(q) && f0_hz > 0 && q > 0))
+      $fatal(1, "biquad_model: no stable pole pair at f %b t %b and %g C (f0 %g Hz, Q %g)", f, t, temp_c, f0_hz, q);
   endtask
 
   // trapezoidal steps: (1 - h a / 2) s[n+1] = (1 + h a / 2) s[n] + h b (vin[n] + vin[n+1]) / 2
   real        x, y, vin_last, loop_temp_c;
   logic [4:0] loop_f;
   logic [3:1] loop_t;
-  bit         warned, loop_ready;
+  logic [4:0] unknown_f;
+  logic [3:1] unknown_t;
+  bit         unknown, loop_ready;
 
   initial begin
     x = 0;
     y = 0;
     vin_last = 0;
-    warned = 0;
+    unknown = 0;
     loop_ready = 0;
     lp = 0;
     bp = 0;
@@ -169,10 +323,16 @@ module biquad_model #(
 
   always #(STEP_NS) begin
     real h, p11, p12, p21, p22, r1, r2, determinant;
+    if (temp_c <= -KELVIN) $fatal(1, "biquad_model: temp_c reads %g C; is the port connected?", temp_c);
     if ($isunknown(f) || $isunknown(t)) begin
-      if (!warned) $warning("biquad_model: unknown code at %t; the outputs hold", $realtime);
-      warned = 1;
+      // warn on each new unknown code, not on each step
+      if (!unknown || f !== unknown_f || t !== unknown_t)
+        $warning("biquad_model: unknown code f %b t %b at %t; the outputs hold", f, t, $realtime);
+      unknown = 1;
+      unknown_f = f;
+      unknown_t = t;
     end else begin
+      unknown = 0;
       if (!loop_ready || f !== loop_f || t !== loop_t || temp_c != loop_temp_c) begin
         update_loop();
         loop_f = f;

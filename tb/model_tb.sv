@@ -1,7 +1,10 @@
 `timescale 1ns / 1ps
 
-// f0 and Q of the model from its own band-pass waveform, against its equations
-module model_tb;
+// f0 and Q of the model from its own band-pass waveform, against its equations;
+// TEMP_PORT = 0 leaves the model's temperature unconnected, which must stop it
+module model_tb #(
+  parameter bit TEMP_PORT = 1
+);
 
   localparam real STEP_NS = 1000.0;
   localparam real STEP_V = 0.01;
@@ -15,9 +18,15 @@ module model_tb;
   logic [3:1] t;
   int         failures;
 
-  biquad_model #(.STEP_NS(STEP_NS)) dut (
-    .vin(vin), .f(f), .t(t), .temp_c(temp_c), .lp(lp), .bp(bp), .hp(hp), .notch(notch), .f0_hz(f0_hz), .q(q)
-  );
+  if (TEMP_PORT) begin : connected
+    biquad_model #(.STEP_NS(STEP_NS)) dut (
+      .vin(vin), .f(f), .t(t), .temp_c(temp_c), .lp(lp), .bp(bp), .hp(hp), .notch(notch), .f0_hz(f0_hz), .q(q)
+    );
+  end else begin : unconnected
+    biquad_model #(.STEP_NS(STEP_NS)) dut (
+      .vin(vin), .f(f), .t(t), .lp(lp), .bp(bp), .hp(hp), .notch(notch), .f0_hz(f0_hz), .q(q)
+    );
+  end
 
   function automatic logic [3:1] thermometer(int qcode);
     case (qcode)
@@ -122,8 +131,22 @@ module model_tb;
     // stay half a step off the model's steps
     #(STEP_NS / 2);
 
-    // +equations: the equations' figures alone; +sweep: the 32 codes at +qcode; else a few of each
-    if ($test$plusargs("equations"))
+    // +equations: the equations' figures alone; +sweep: the 32 codes at +qcode; +unknown: four
+    // unknown codes, each of which must warn once; else a few of each
+    if ($test$plusargs("unknown")) begin
+      f = 5'bx;
+      #(3 * STEP_NS);
+      f = 16;
+      #(3 * STEP_NS);
+      t = 3'b0x1;
+      #(3 * STEP_NS);
+      t = 3'bx11;
+      #(3 * STEP_NS);
+      t = thermometer(1);
+      #(3 * STEP_NS);
+      f = 5'b1x000;
+      #(3 * STEP_NS);
+    end else if ($test$plusargs("equations"))
       for (int setting = 0; setting < 4; setting++)
         for (int code = 0; code < 32; code++) begin
           f = code[4:0];

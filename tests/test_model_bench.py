@@ -170,3 +170,21 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "header.spice").write_text("")
     with pytest.raises(MeasureError):
         model_bench.corner_deck(tmp_path / "deck.sp", tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+# the 32 codes split over processes
+
+def test_code_groups_cover_every_code_once():
+    deck = "title\nvsup vdd 0 1.2\n.control\nlet code = 0\nwhile code < 32\n  let code = code + 1\nend\n.endc\n.end\n"
+    groups = model_bench.code_groups(deck, 3)
+    codes = []
+    for text in groups:
+        assert text.count(".control\n") == 1 and text.endswith(".endc\n.end\n")
+        assert "while code" not in text
+        codes += [int(word) for word in text.split("foreach value ")[1].splitlines()[0].split()]
+    assert sorted(codes) == list(range(32))
+
+
+def test_code_groups_need_a_control_section():
+    with pytest.raises(MeasureError):
+        model_bench.code_groups("title\nvsup vdd 0 1.2\n.end\n", 2)

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,8 @@ MODEL = ROOT / "model/biquad_model.sv"
 TESTBENCH = ROOT / "tb/model_tb.sv"
 
 UNIT_CODES = (0, 1, 2, 4, 8, 16)
+CODE_GROUPS = 8
+CODE_WORKERS = 4
 
 
 # decks through the header and netlist of the run
@@ -92,22 +95,72 @@ def spice_failure(log_text, returncode):
 
 
 def start_spice(deck_text, folder, name):
+    """ngspice on a deck, stdout and stderr into logs of their own: ngspice buffers stdout, so a
+    note on stderr, such as that of gmin stepping, would land inside a record line."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return process, folder / f"{name}.log"
+    with open(folder / f"{name}.log", "w") as out, open(folder / f"{name}.err", "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    return process, folder / f"{name}.log", folder / f"{name}.err"
 
 
 def finish_spice(started):
-    process, log = started
+    """The stdout of a finished run, after both logs are searched for a failure."""
+    process, log, err = started
     returncode = process.wait()
     text = log.read_text()
-    failure = spice_failure(text, returncode)
+    failure = spice_failure(text, returncode) or spice_failure(err.read_text(), 0)
     if failure:
-        raise MeasureError(f"{log}: {failure}")
+        raise MeasureError(f"{log} ({err.name}): {failure}")
     return text
+
+
+CODE_CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach value {codes}
+  let code = $value
+  let supply = @vsup[dc]
+{bits}  ac dec 100 100 10k
+  wrdata code{{$value}}.txt v(bp)
+end
+.endc
+"""
+
+
+def code_groups(deck_text, count):
+    """The 32-code deck split into count decks, each stepping through every count-th code. The code
+    sources are altered in place, since alterparam and reset would parse the netlist again for every
+    code; the two ways gave the same f0 within 5 ppm."""
+    start, end = deck_text.find(".control\n"), deck_text.find(".endc\n")
+    if deck_text.count(".control\n") != 1 or end < start:
+        raise MeasureError(f"{CODE_DECK.name}: no single control section to replace")
+    # a vector named vdd would meet the node of that name in the plot of the last sweep
+    bits = "".join(f"  let level = supply * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))\n"
+                   f"  alter vf{bit} dc = $&level\n" for bit in range(5))
+    return [deck_text[:start] + CODE_CONTROL.format(codes=" ".join(map(str, range(first, 32, count))), bits=bits)
+            + deck_text[end + len(".endc\n"):] for first in range(count)]
+
+
+def run_all(decks, slots):
+    """Every (folder, name, deck) run by ngspice, at most slots at a time; stdout of each, in order."""
+    waiting, running, texts = list(enumerate(decks)), {}, {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < slots:
+                index, (folder, name, text) = waiting.pop(0)
+                running[index] = start_spice(text, folder, name)
+            index = next((index for index, started in running.items() if started[0].poll() is not None), None)
+            if index is None:
+                time.sleep(0.2)
+                continue
+            texts[index] = finish_spice(running.pop(index))
+    finally:
+        for process, _, _ in running.values():
+            process.kill()
+    return [texts[index] for index in range(len(decks))]
 
 
 # block figures
@@ -306,20 +359,21 @@ def main(argv=None):
     folder = arguments.folder.resolve()
     header, netlist = arguments.header.resolve(), arguments.netlist.resolve()
 
-    codes_run = None
     try:
-        # whole circuit on one core, the block decks on the other
-        codes_run = start_spice(corner_deck(CODE_DECK, header, netlist), folder / "codes", "codes")
-        block_text = finish_spice(start_spice(corner_deck(BLOCK_DECK, header, netlist), folder / "blocks", "blocks"))
-        capacitor_sizes = biquad_capacitors()
-        node_text = finish_spice(start_spice(corner_deck(NODE_DECK, header, netlist, capacitor_sizes),
-                                             folder / "blocks", "nodes"))
+        # the block decks first, then the 32 codes in eight groups on up to four workers: each code's
+        # operating point takes seconds of gmin stepping, and one process for all 32 ran past the
+        # time-out on a loaded machine; fixed counts keep the groups the same on every machine
+        slots = min(len(os.sched_getaffinity(0)), CODE_WORKERS)
+        groups = code_groups(corner_deck(CODE_DECK, header, netlist), CODE_GROUPS)
+        decks = [(folder / "blocks", "blocks", corner_deck(BLOCK_DECK, header, netlist)),
+                 (folder / "blocks", "nodes", corner_deck(NODE_DECK, header, netlist, biquad_capacitors()))]
+        decks += [(folder / "codes", f"codes{index}", text) for index, text in enumerate(groups)]
+        block_text, node_text, *_ = run_all(decks, slots)
         params = block_parameters(block_text, node_text, arguments.temp)
         params_file = folder / "model_params.txt"
         write_parameters(params, params_file, arguments.corner)
 
         model = run_model(params_file, folder, arguments.temp)
-        finish_spice(codes_run)
         transistor = transistor_results(folder / "codes")
 
         f0_code, f0_err = worst_error_pct({code: values[2] for code, values in model.items()},
@@ -336,9 +390,6 @@ def main(argv=None):
     except MeasureError as error:
         print(f"Error: model bench failed: {error}")
         return 1
-    finally:
-        if codes_run is not None and codes_run[0].poll() is None:
-            codes_run[0].kill()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
