@@ -72,7 +72,8 @@ Pins
      - 1.2 V supply and ground
    * - agnd
      - input
-     - 0.6 V analog ground, reference of every signal
+     - 0.6 V analog ground, reference of every signal and bottom plate of C1, C2 and the Z
+       capacitor (about 48.3 pF), which the chip's AGND driver must hold
    * - iref
      - input
      - 50 nA reference current, sunk by the chip's bias
@@ -414,7 +415,8 @@ otherwise.
 
 .. figure:: vddda23_layout.png
 
-   The drawn core vddda23 (OTA2, OTA3, DDA2 and DDA3), 67,822 um2.
+   The drawn core vddda23 (OTA2, OTA3, DDA2 and DDA3), 223.1 by 243.9 um (54,406 um2), every matched
+   group about one centroid.
 
 Control interface
 -----------------

@@ -189,3 +189,90 @@ binding row failed. The cases below were found, and the design now carries their
        to the end of its measurement window.
      - Bench bias (unit_na, 5.01 nA at tt), bench f0dac (40.0 nA an output at code 16), and the
        time of ``make main`` (1 min 43 s at tt with the extracted core, commit 9ae1a77).
+
+Review of the drawn core and the model
+--------------------------------------
+
+The specification stood on the transistors and the drawn core when the cells, the drawn core and
+the model were read again and probed outside the project. The cases below were found, and the
+design now carries their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 20
+     - major
+     - The kit's KLayout LVS deck, which the specification names, did not match the core. It
+       stopped at the first ``$`` comment of the schematic, and with the comments taken out it
+       extracted every ptap1 and ntap1 as a device and the NMOS bodies on a substrate net that the
+       schematic lacks. It exited with 0 after "Netlists don't match".
+     - layout/klvs.py writes an LVS view from the schematic with the substrate and well nets and
+       their ties, and judges the deck's comparison line and its database alone. The core is drawn
+       with one NWell and named dummies (Design failures, Core not clean in the kit's KLayout LVS
+       deck).
+     - ``make klvs`` in ``make check``, the pending row kit_klayout_lvs, the fault
+       tail_finger_gate_open_klvs, and tests/test_klvs.py.
+   * - 21
+     - major
+     - The core's tails were not common-centroid by group: in each OTA the plus and minus tail
+       sets had centroids 70.7 um apart. OTA2 and OTA3 were stacked, with triplet centroids
+       29.7 um and tail centroids 122.6 um apart, though gm2 against gm3 sets f0 and Q. No tail,
+       mirror or bias row had dummies, and README called the tail grid common-centroid.
+     - The core is redrawn with every matched group about one centroid, OTA2's and OTA3's triplets
+       in one array, odd groups split into half units, and dummies at every row end. The drawing
+       script computes every group's centroid offset from its own placement and stops above its
+       limit.
+     - ``make layout`` (the worst offset), core.toml, and the whole biquad run with the new core.
+   * - 22
+     - minor
+     - Each PMOS mirror sat about 130 um from its triplet. The Metal3 spines followed the port
+       order at 0.4 um spacing, so x ran beside y for 181 um and y beside zc2 for 123 um.
+     - Mirrors beside their pairs, and x, y, zc2 and the tail nets kept apart or shielded by AGND
+       (a vss shield would add load from x and y to vss).
+     - ``make layout`` and the extracted core in every whole-circuit row.
+   * - 23
+     - major
+     - C1, C2 and the Z capacitor had their bottom plates on vss while every signal is taken about
+       AGND. AGND ripple reached LP at +7.2 dB and HP at +7.8 dB near 1 kHz (tt, extracted core).
+     - Every bottom plate on AGND, and the estimated wire loads of x and y on AGND since those
+       routes run inside an AGND shield. The Z load is one cell (zload) that the biquad and the
+       stab bench both use.
+     - Own rows agnd_rejection_100hz and agnd_rejection_1khz (bench reject) at every corner, and
+       the datasheet's figures at 10 kHz and at the other Q codes.
+   * - 24
+     - minor
+     - No row held the supply rejection, which reached -32.1 dB at 10 kHz at HP and -24.6 dB near
+       80 kHz (tt).
+     - The supply ripple enters at the filter nodes, not the buffers, so it is stated with its
+       cause and held by rows.
+     - Own rows vdd_rejection_1khz and vdd_rejection_10khz (bench reject) at every corner.
+   * - 25
+     - major
+     - With the machine loaded about twice over, the model bench did not finish its 32
+       whole-circuit AC runs within its 15 minutes, so model_f0 had no value at any corner. At tt
+       and 70 C ngspice's note on gmin stepping went into the same log as the figures and broke
+       the line of code 31.
+     - The 32 codes run in eight groups on up to four workers, each group changing its code
+       sources in place, and stderr is kept in a log of its own.
+     - model_f0 at tt, slow and fast, the model bench at tt and 70 C, and the CI time under load
+       (closing note of the change).
+   * - 26
+     - minor
+     - The model read its parameter file loosely: a decimal comma, a duplicated line hiding a
+       missing one, a negative or zero C, gm ro or DAC weight, and a Q ratio of 10 each ran without
+       a word. An unknown code warned only once, and an unconnected temp_c ran the model at 0 C.
+     - Each bad input stops the model with an error that names it, and every unknown code warns.
+     - The model's tests, one case file each.
+   * - 27
+     - minor
+     - ``make main`` stopped on a fresh clone for want of the drawn core, and the main job had grown
+       to 3 min 53 s.
+     - Every README command builds what it needs, and the main job runs under 2 minutes with the
+       same measurement window.
+     - ``make main`` on a fresh clone, timed.

@@ -48,7 +48,7 @@ control interface.
 | port | view | direction | function |
 |---|---|---|---|
 | vdd, vss | both | supply | 1.2 V supply and ground |
-| agnd | biquad | input | 0.6 V analog ground |
+| agnd | biquad | input | 0.6 V analog ground, the reference of every signal and the bottom plate of C1, C2 and the Z capacitor (about 48.3 pF) |
 | iref | biquad | input | 50 nA reference, sunk by the chip's bias |
 | in | biquad | input | signal, driven through 100 kOhm |
 | lp, bp, hp, notch | biquad | output | buffered outputs about AGND, each loaded by a 2 pF sampler |
@@ -63,15 +63,16 @@ control interface.
 
 | cell | contents |
 |---|---|
-| ota | weak-inversion NMOS input triplet (a unit pair between two 10:1 pairs, tails 2:3:3) of 5 um by 5 um units, PMOS mirrors halved at the outputs and a 2:1 HV NMOS mirror, cascoded outputs z and copy zc, 40 nA tail in HV units of 400 um2, gm 150 nS |
+| ota | weak-inversion NMOS input triplet (a unit pair between two 10:1 pairs, tails 2:3:3) of 5 um by 5 um units, PMOS mirrors halved at the outputs and a 2:1 HV NMOS mirror, cascoded outputs z and copy zc, 40 nA tail in HV half units of 200 um2 (w 20 um, l 10 um, two fingers), gm 150 nS |
 | dda | unity-gain difference buffer w = z - n + p, two NMOS pairs into a folded cascode, 245 nA with its bias, 0.5 pF cmim at w, fb port for loop benches |
 | vddda | one ota and one dda |
-| vddda23 | VDDDA2 and VDDDA3 as one flat leaf, written by `tools/make_vddda23.py` from ota and dda; the drawn core |
+| vddda23 | VDDDA2 and VDDDA3 as one flat leaf with the dummies and ties of its drawing, written by `tools/make_vddda23.py` from ota and dda; the drawn core |
 | f0dac | 5-bit binary current-steering DAC, (16 + code) units of 5 nA (160 nA at code 16), a quarter of the sum at each of four matched outputs; written by `tools/make_dacs.py` |
 | qdac | k/15 of its input, k from the thermometer t1..t3, working at 4x the tail current; written by `tools/make_dacs.py` |
 | qdec | kit standard cells, the static Q decode of the small-signal benches (the same map as biquad_ctrl's t outputs) |
 | bias | copies of the reference, DAC unit bias of ten 5 nA units, cascode gates set by Rx in rhigh |
-| biquad | the analog section, with C1 = C2 = 24 pF cap_cmim, 0.26 pF at Z and estimated wire loads |
+| biquad | the analog section, with C1 = C2 = 24 pF cap_cmim and the Z load, every bottom plate on AGND, and estimated wire loads (x and y routed inside an AGND shield) |
+| zload | the Z capacitor (0.26 pF cap_cmim on AGND) and the estimated wire load of z, used by the biquad and by the stab bench |
 | biquad_ctrl | rtl/biquad_ctrl.sv, two registers on wr with asynchronous reset; `tools/make_ctrl_netlist.py` synthesises it with Yosys onto the kit's standard cells and writes its SPICE subcircuit into build/ctrl/ for the func and supply benches |
 
 The f0 DAC sums 32 units at code 16, since the code sets bit 4 on top of the sixteen units that are
@@ -80,14 +81,24 @@ current, 5.01 nA at tt in the schematic run named under Results.
 
 ## Layout
 
-`layout/vddda23.py` draws vddda23 with the kit's PCells and writes `build/gds/vddda23.gds`
-(`make layout`). Devices stand in rows of units: each OTA's triplet in two rows of twelve units,
-point-symmetric, with dummies at the ends; each OTA's sixteen tail units in a 4 by 4 common-centroid
-grid; the NMOS and PMOS mirror units interdigitated; each buffer's (z, fb) and (p, n) pairs in one
-row, z fb p n n p fb z, between dummies; the two 0.5 pF cmim above the rows. Every NMOS row sits on a
-substrate-tie row and every PMOS row in an NWell tied to vdd. Wires run straight up on Metal1 to one
-Metal2 track a net in each row, and nets shared by rows go down Metal3 spines on the left, where the
-ports are labelled.
+`layout/vddda23.py` draws vddda23 with the kit's PCells into `build/gds/vddda23.gds` (`make layout`),
+in a box of 223.1 by 243.9 um. Each matched group is placed point-symmetric about the centre of its
+array, so its units share one centroid with the other groups of its family and with the same group
+of the other OTA. OTA2 and OTA3 share one tail array of eight rows of eight half units, checkered by
+OTA, one triplet array of two rows of 24 units, and one NMOS and one PMOS mirror row. Each buffer's
+pairs stand in the order z fb p n n p fb z, and its tail and bias units form three rows about its
+fifth bias diode. Every row ends in a named dummy (50 in all), which the schematic lists so that
+both LVS decks see them. All PMOS sit in one NWell. The substrate and well ties are PCell strips
+under each row, and the schematic lists each of them with its size, since the kit's KLayout LVS deck
+compares their area and perimeter; the drawing script stops if its ties and the schematic's differ.
+The nets x, y, zc2, itail2, itail3, bp, lp, fb2 and fb3 run between AGND wires on Metal2 and
+Metal3, which takes the coupling from x to y from 19.0 fF to 0.3 fF.
+
+`make layout` prints the centroid offset of every matched group, computed from the script's own
+placement, and fails above 0.1 um for groups of two or more units; it reads 0.000 um over 32
+comparisons. The ten single devices (the triplets' centre and cross units, the mirrors' z and copy
+outputs and the cascodes) can't be halved without changing their current density, so each sits in
+the place next to its OTA2 or OTA3 twin, at most 11.28 um away (limit one unit pitch).
 
 ![vddda23 as drawn](doc/vddda23_layout.png)
 
@@ -233,8 +244,13 @@ delay, gm ro, the Q DAC ratios, C1, C2 and the loads of nodes x and y. Its f0 ag
 circuit's AC within 0.21, 0.36 and 0.72% over the 32 codes at tt, slow and fast (row model_f0,
 extracted run), and its Q at Q = 1 within 0.4%. `make model` runs its testbench in Icarus and in
 Verilator, which print the same f0 and Q, measured from the time response, at codes 0, 16 and 31
-and every Q code. With the parameter files of the extracted run, `make codes` gives the f0 code to
-choose at 0, 27 and 70 C at each corner (f0 code table, in doc/).
+and every Q code. It refuses a bad parameter file (a decimal comma, a repeated or missing name, a
+zero or negative value, Q ratios out of order, a value that is not a number) and an unconnected
+temperature with an error that names the parameter and its line, and `make model` checks that both
+simulators refuse each case in tests/cases/ with the same lines. The model bench runs the 32 codes
+in eight groups on up to four workers, with ngspice's stderr in a log of its own. With the parameter
+files of the extracted run, `make codes` gives the f0 code to choose at 0, 27 and 70 C at each
+corner (f0 code table, in doc/).
 
 The control logic synthesises to eight flip-flops and seven gates of the kit's standard cells. The
 testbench around the model (tb/ctrl_tb.sv) writes every code at every Q setting, 200 back-to-back
@@ -283,19 +299,25 @@ scripts in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. signoff runs 
 `signoff/biquad.toml` at the typical, slow and fast corners and holds each figure to its limit, with
 the extracted core in place of its schematic. `signoff/core.toml` holds the drawn core to the kit's
 KLayout DRC, to LVS, and to one row of its own. The last line of each run is the verdict, and only
-SIGNOFF PASS is signed off. A failing item whose key stands in `signoff/pending` (such as
+SIGNOFF PASS is signed off. signoff's LVS is Magic and netgen, and the specification also names the
+kit's KLayout LVS deck, so `make klvs` runs that deck beside it and a 'tool:' row in
+`signoff/pending` says so. A failing item whose key stands in `signoff/pending` (such as
 biquad:spec:ROW) turns the verdict into SIGNOFF OPEN. No such key stands now, and both
 configurations print SIGNOFF PASS; the list still holds the unmet stretch rows and the own rule
-script, under keys of the project's own.
+script and the kit's KLayout LVS deck, under keys of the project's own.
 
 The main job, a whole-circuit simulation at the typical corner (two tones into the clocked
 samplers, with the control logic reset and written through wr), is
 
     make main
 
-The test command runs the measurement and rule-script tests, the project's own measure of LU.b and
-the wide-metal spacing on the drawn core, the model's testbench in Icarus and in Verilator, and
-then `signoff run` on every configuration in `signoff/`:
+It draws the core first if it is not drawn. The func bench took 1 min 49 s at tt on one core of a
+shared machine (commit 4f03842 with the bench of commit 9f8ca1c) and 2 min 13 s with the cells and
+the layout built first on a fresh clone.
+
+The test command runs the tests of the scripts, the project's own measure of LU.b and the wide-metal
+spacing on the drawn core, the kit's KLayout LVS deck on every drawn leaf, the model's testbench in
+Icarus and in Verilator, and then `signoff run` on every configuration in `signoff/`:
 
     make check
 
@@ -305,9 +327,10 @@ then `signoff run` on every configuration in `signoff/`:
 |---|---|
 | `make test` | the tests of the measurement and table scripts |
 | `make layout` | draws the core into build/gds/ |
+| `make klvs` | the kit's KLayout LVS deck on every drawn leaf, against a view that layout/klvs.py writes from the schematic (build/klvs/) |
 | `make model` | the model's testbench in Icarus and in Verilator, which must print the same figures |
 | `make flow` | the stock OpenROAD flow on biquad_ctrl, timed at slow and fast (build/ctrl_flow) |
-| `make codes` | the f0 code to choose at 0, 27 and 70 C at each corner, from the model with the parameter files of a signoff run (f0 code table, in doc/) |
+| `make codes` | the f0 code to choose at 0, 27 and 70 C at each corner, from the model with the parameter files of a signoff run, or of a model bench run of its own where a corner has none (f0 code table, in doc/) |
 | `make crossings` | the block benches at the crossings of the ranges, outside CI (Crossings of the ranges, in doc/) |
 | `make mismatch` | 200 fixed seeds of the ac and trim benches at each corner, outside CI (Mismatch record, in doc/) |
 | `make range` | LP THD and gain against input amplitude at 200 Hz and 1 kHz, with the noise, at tt, outside CI (Large-signal range, in doc/) |
