@@ -1,30 +1,30 @@
 .subckt dda z n p w fb ibias vcn vcp vdd vss
 
 * bias diode, five units of 10 na
-xbias_diode_1 ibias ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ hv against leakage at fast
-xbias_diode_2 ibias ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xbias_diode_3 ibias ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xbias_diode_4 ibias ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xbias_diode_5 ibias ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
+xbias_diode_1 ibias ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ hv against leakage at fast, 80 um2 as the ratio of the two tails sets the gain from p and n
+xbias_diode_2 ibias ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xbias_diode_3 ibias ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xbias_diode_4 ibias ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xbias_diode_5 ibias ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
 
 * tails, six units each
-xtail_a_1 source_a ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 60 na, single device in the stack so the source can fall to 0.15 v
-xtail_a_2 source_a ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_a_3 source_a ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_a_4 source_a ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_a_5 source_a ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_a_6 source_a ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_b_1 source_b ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_b_2 source_b ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_b_3 source_b ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_b_4 source_b ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_b_5 source_b ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xtail_b_6 source_b ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
+xtail_a_1 source_a ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 60 na, single device in the stack so the source can fall to 0.15 v
+xtail_a_2 source_a ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_a_3 source_a ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_a_4 source_a ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_a_5 source_a ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_a_6 source_a ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_b_1 source_b ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_b_2 source_b ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_b_3 source_b ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_b_4 source_b ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_b_5 source_b ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xtail_b_6 source_b ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
 
 * fold bias, three units into a pmos diode
-xfold_bias_1 fold_gate ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xfold_bias_2 fold_gate ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xfold_bias_3 fold_gate ibias vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
+xfold_bias_1 fold_gate ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xfold_bias_2 fold_gate ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xfold_bias_3 fold_gate ibias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
 xfold_diode fold_gate fold_gate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 30 na
 
 * input pairs, (z, fb) and (p, n), two units each

@@ -83,13 +83,14 @@ xcopy_source_cascode zc vcp source_copy vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p
 xsource_cascode_fold sink_gate vcp source_fold vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ twice the output width for twice the current
 
 * nmos mirror, 2:1 into z and copy, with low-voltage cascodes
-* two diode units at twice the current raise the gate pole, so the units can be 7u wide for matching
+* two diode units at twice the current raise the gate pole, so the units can be 140 um2 for the
+* match of the copy to z and to ota4, which sets the notch depth
 xsink_cascode_diode sink_gate vcn sink_diode vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xsink_diode_1 sink_diode sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u $ hv for leakage at fast
-xsink_diode_2 sink_diode sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
-xsink_z sink_z sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
+xsink_diode_1 sink_diode sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u $ hv for leakage at fast
+xsink_diode_2 sink_diode sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
+xsink_z sink_z sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xsink_cascode_z z vcn sink_z vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ long l against leakage at fast
-xcopy_sink sink_copy sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
+xcopy_sink sink_copy sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xcopy_sink_cascode zc vcn sink_copy vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 .ends ota

@@ -71,34 +71,34 @@ xota2_source_cascode_z x vcp ota2_source_z vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.
 xota2_copy_source_cascode zc2 vcp ota2_source_copy vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xota2_source_cascode_fold ota2_sink_gate vcp ota2_source_fold vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ twice the output width for twice the current
 xota2_sink_cascode_diode ota2_sink_gate vcn ota2_sink_diode vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xota2_sink_diode_1 ota2_sink_diode ota2_sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u $ hv for leakage at fast
-xota2_sink_diode_2 ota2_sink_diode ota2_sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
-xota2_sink_z ota2_sink_z ota2_sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
+xota2_sink_diode_1 ota2_sink_diode ota2_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u $ hv for leakage at fast
+xota2_sink_diode_2 ota2_sink_diode ota2_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
+xota2_sink_z ota2_sink_z ota2_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xota2_sink_cascode_z x vcn ota2_sink_z vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ long l against leakage at fast
-xota2_copy_sink ota2_sink_copy ota2_sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
+xota2_copy_sink ota2_sink_copy ota2_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xota2_copy_sink_cascode zc2 vcn ota2_sink_copy vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * dda2
-xdda2_bias_diode_1 ibias2 ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ hv against leakage at fast
-xdda2_bias_diode_2 ibias2 ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_bias_diode_3 ibias2 ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_bias_diode_4 ibias2 ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_bias_diode_5 ibias2 ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_a_1 dda2_source_a ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 60 na, single device in the stack so the source can fall to 0.15 v
-xdda2_tail_a_2 dda2_source_a ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_a_3 dda2_source_a ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_a_4 dda2_source_a ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_a_5 dda2_source_a ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_a_6 dda2_source_a ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_b_1 dda2_source_b ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_b_2 dda2_source_b ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_b_3 dda2_source_b ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_b_4 dda2_source_b ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_b_5 dda2_source_b ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_tail_b_6 dda2_source_b ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_fold_bias_1 dda2_fold_gate ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_fold_bias_2 dda2_fold_gate ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda2_fold_bias_3 dda2_fold_gate ibias2 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
+xdda2_bias_diode_1 ibias2 ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ hv against leakage at fast, 80 um2 as the ratio of the two tails sets the gain from p and n
+xdda2_bias_diode_2 ibias2 ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_bias_diode_3 ibias2 ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_bias_diode_4 ibias2 ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_bias_diode_5 ibias2 ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_a_1 dda2_source_a ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 60 na, single device in the stack so the source can fall to 0.15 v
+xdda2_tail_a_2 dda2_source_a ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_a_3 dda2_source_a ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_a_4 dda2_source_a ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_a_5 dda2_source_a ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_a_6 dda2_source_a ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_b_1 dda2_source_b ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_b_2 dda2_source_b ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_b_3 dda2_source_b ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_b_4 dda2_source_b ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_b_5 dda2_source_b ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_tail_b_6 dda2_source_b ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_fold_bias_1 dda2_fold_gate ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_fold_bias_2 dda2_fold_gate ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda2_fold_bias_3 dda2_fold_gate ibias2 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
 xdda2_fold_diode dda2_fold_gate dda2_fold_gate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 30 na
 xdda2_pair_z_1 dda2_fold_d x dda2_source_a vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ weak inversion at 30 na, area for 1/f
 xdda2_pair_z_2 dda2_fold_d x dda2_source_a vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
@@ -185,32 +185,32 @@ xota3_source_fold_2 ota3_source_fold ota3_drain_n vdd vdd sg13_lv_pmos w=2.8u l=
 xota3_source_cascode_z y vcp ota3_source_z vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ low vsg leaves the mirror 0.3 v
 xota3_source_cascode_fold ota3_sink_gate vcp ota3_source_fold vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ twice the output width for twice the current
 xota3_sink_cascode_diode ota3_sink_gate vcn ota3_sink_diode vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xota3_sink_diode_1 ota3_sink_diode ota3_sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u $ hv for leakage at fast
-xota3_sink_diode_2 ota3_sink_diode ota3_sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
-xota3_sink_z ota3_sink_z ota3_sink_gate vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
+xota3_sink_diode_1 ota3_sink_diode ota3_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u $ hv for leakage at fast
+xota3_sink_diode_2 ota3_sink_diode ota3_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
+xota3_sink_z ota3_sink_z ota3_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xota3_sink_cascode_z y vcn ota3_sink_z vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ long l against leakage at fast
 
 * dda3
-xdda3_bias_diode_1 ibias3 ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ hv against leakage at fast
-xdda3_bias_diode_2 ibias3 ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_bias_diode_3 ibias3 ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_bias_diode_4 ibias3 ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_bias_diode_5 ibias3 ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_a_1 dda3_source_a ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 60 na, single device in the stack so the source can fall to 0.15 v
-xdda3_tail_a_2 dda3_source_a ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_a_3 dda3_source_a ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_a_4 dda3_source_a ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_a_5 dda3_source_a ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_a_6 dda3_source_a ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_b_1 dda3_source_b ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_b_2 dda3_source_b ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_b_3 dda3_source_b ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_b_4 dda3_source_b ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_b_5 dda3_source_b ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_tail_b_6 dda3_source_b ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_fold_bias_1 dda3_fold_gate ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_fold_bias_2 dda3_fold_gate ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
-xdda3_fold_bias_3 dda3_fold_gate ibias3 vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit
+xdda3_bias_diode_1 ibias3 ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ hv against leakage at fast, 80 um2 as the ratio of the two tails sets the gain from p and n
+xdda3_bias_diode_2 ibias3 ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_bias_diode_3 ibias3 ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_bias_diode_4 ibias3 ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_bias_diode_5 ibias3 ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_a_1 dda3_source_a ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 60 na, single device in the stack so the source can fall to 0.15 v
+xdda3_tail_a_2 dda3_source_a ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_a_3 dda3_source_a ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_a_4 dda3_source_a ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_a_5 dda3_source_a ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_a_6 dda3_source_a ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_b_1 dda3_source_b ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_b_2 dda3_source_b ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_b_3 dda3_source_b ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_b_4 dda3_source_b ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_b_5 dda3_source_b ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_tail_b_6 dda3_source_b ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_fold_bias_1 dda3_fold_gate ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_fold_bias_2 dda3_fold_gate ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
+xdda3_fold_bias_3 dda3_fold_gate ibias3 vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
 xdda3_fold_diode dda3_fold_gate dda3_fold_gate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 30 na
 xdda3_pair_z_1 dda3_fold_d y dda3_source_a vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ weak inversion at 30 na, area for 1/f
 xdda3_pair_z_2 dda3_fold_d y dda3_source_a vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ unit
@@ -251,24 +251,24 @@ xdummy_pair_1 vss vss vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=1
 xdummy_pair_2 vss vss vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 xdummy_pair_3 vss vss vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 xdummy_pair_4 vss vss vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-xdummy_sink_1 vss vss vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
-xdummy_sink_2 vss vss vss vss sg13_hv_nmos w=7u l=10u ng=1 ad=2.03p as=2.03p pd=14.58u ps=14.58u
+xdummy_sink_1 vss vss vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
+xdummy_sink_2 vss vss vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xdummy_source_1 vdd vdd vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
 xdummy_source_2 vdd vdd vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
-xdummy_dda_bias_1 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_2 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_3 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_4 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_5 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_6 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_7 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_8 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_9 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_10 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_11 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_12 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_13 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xdummy_dda_bias_14 vss vss vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdummy_dda_bias_1 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_2 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_3 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_4 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_5 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_6 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_7 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_8 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_9 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_10 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_11 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_12 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_13 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xdummy_dda_bias_14 vss vss vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xdummy_dda_pair_1 vss vss vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xdummy_dda_pair_2 vss vss vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xdummy_dda_pair_3 vss vss vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -289,18 +289,20 @@ xtie_sub_3 vss vss ptap1 w=196.74u l=0.78u
 xtie_sub_4 vss vss ptap1 w=196.74u l=0.78u
 xtie_sub_5 vss vss ptap1 w=196.74u l=0.78u
 xtie_sub_6 vss vss ptap1 w=164.18u l=0.78u
-xtie_sub_7 vss vss ptap1 w=102.42u l=0.78u
-xtie_sub_8 vss vss ptap1 w=102.42u l=0.78u
-xtie_sub_9 vss vss ptap1 w=102.42u l=0.78u
-xtie_sub_10 vss vss ptap1 w=102.42u l=0.78u
-xtie_sub_11 vss vss ptap1 w=102.42u l=0.78u
-xtie_sub_12 vss vss ptap1 w=102.42u l=0.78u
-xtie_sub_13 vss vss ptap1 w=33.7u l=0.78u
+xtie_sub_7 vss vss ptap1 w=192.42u l=0.78u
+xtie_sub_8 vss vss ptap1 w=192.42u l=0.78u
+xtie_sub_9 vss vss ptap1 w=192.42u l=0.78u
+xtie_sub_10 vss vss ptap1 w=192.42u l=0.78u
+xtie_sub_11 vss vss ptap1 w=192.42u l=0.78u
+xtie_sub_12 vss vss ptap1 w=192.42u l=0.78u
+xtie_sub_13 vss vss ptap1 w=139.68u l=0.78u
 xtie_sub_14 vss vss ptap1 w=33.7u l=0.78u
-xtie_sub_15 vss vss ptap1 w=22.02u l=0.78u
-xtie_sub_16 vss vss ptap1 w=22.02u l=0.78u
-xtie_sub_17 vss vss ptap1 w=11.46u l=0.78u
-xtie_sub_18 vss vss ptap1 w=11.46u l=0.78u
+xtie_sub_15 vss vss ptap1 w=33.7u l=0.78u
+xtie_sub_16 vss vss ptap1 w=27.3u l=0.78u
+xtie_sub_17 vss vss ptap1 w=22.02u l=0.78u
+xtie_sub_18 vss vss ptap1 w=22.02u l=0.78u
+xtie_sub_19 vss vss ptap1 w=11.46u l=0.78u
+xtie_sub_20 vss vss ptap1 w=11.46u l=0.78u
 xtie_well_1 vdd vdd ntap1 w=192.66u l=1u
 xtie_well_2 vdd vdd ntap1 w=57.3u l=1u
 xtie_well_3 vdd vdd ntap1 w=57.3u l=1u

@@ -3,10 +3,13 @@
     python3 layout/vddda23.py [--verbose]
 """
 
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 root = Path(__file__).resolve().parents[1]
@@ -14,6 +17,11 @@ pycells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(pycells), str(pycells / "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
+
+# the kit's PCell library writes its preprocessed modules under fixed names in the temp folder, so
+# two drawings at once (a fault's build beside another) race there; this one gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="vddda23_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401
@@ -235,7 +243,7 @@ def bands_of(devices):
         ("sources", [[[numbered([SOURCE_ROW], devices)[0]], dda_sources]]),
         ("dda pairs", [[[dda_pair_row("dda2", 1), ["dda2_cascode_n_d", "dda2_cascode_n_o"], dda_sink_row("dda2", 1),
                          dda_pair_row("dda3", 3), ["dda3_cascode_n_d", "dda3_cascode_n_o"], dda_sink_row("dda3", 3)]]]),
-        ("dda bias", [[[left, right]] for left, right in zip(dda2_bias, dda3_bias)]),
+        ("dda bias", [[[row]] for row in dda2_bias + dda3_bias]),
     ]
 
 

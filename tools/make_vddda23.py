@@ -24,9 +24,9 @@ SHARED = {"vcn", "vcp", "vdd", "vss"}
 DUMMIES = [
     ("tail", 16, "sg13_hv_nmos", 10, 10),
     ("pair", 4, "sg13_lv_nmos", 5, 5),
-    ("sink", 2, "sg13_hv_nmos", 7, 10),
+    ("sink", 2, "sg13_hv_nmos", 9.9, 14.14),
     ("source", 2, "sg13_lv_pmos", 2.94, 10),
-    ("dda_bias", 14, "sg13_hv_nmos", 2, 10),
+    ("dda_bias", 14, "sg13_hv_nmos", 4, 20),
     ("dda_pair", 4, "sg13_lv_nmos", 4, 2),
     ("dda_sink", 4, "sg13_hv_nmos", 1, 4),
     ("dda_source", 4, "sg13_lv_pmos", 6, 10),
@@ -36,7 +36,7 @@ DIFFUSION = 0.29
 # substrate and well ties as drawn, (name, model, rail, widths, length); both ends sit on the rail
 # in simulation, and layout/klvs.py moves the far end onto the substrate or well net
 TIES = [
-    ("sub", "ptap1", "vss", [196.74] * 5 + [164.18] + [102.42] * 6 + [33.7] * 2 + [22.02] * 2 + [11.46] * 2, 0.78),
+    ("sub", "ptap1", "vss", [196.74] * 5 + [164.18] + [192.42] * 6 + [139.68] + [33.7] * 2 + [27.3] + [22.02] * 2 + [11.46] * 2, 0.78),
     ("well", "ntap1", "vdd", [192.66, 57.3, 57.3, 12.3, 10.02], 1.0),
 ]
 NODES = {"x": None, "c": 2, "r": 2, "l": 2}
