@@ -415,7 +415,7 @@ otherwise.
 
 .. figure:: vddda23_layout.png
 
-   The drawn core vddda23 (OTA2, OTA3, DDA2 and DDA3), 223.1 by 243.9 um (54,406 um2), every matched
+   The drawn core vddda23 (OTA2, OTA3, DDA2 and DDA3), 212.4 by 280.7 um (59,635 um2), every matched
    group about one centroid.
 
 Control interface

@@ -230,13 +230,24 @@ design now carries their fixes.
        limit.
      - ``make layout`` (the worst offset), core.toml, and the whole biquad run with the new core.
    * - 22
+     - major
+     - With the redrawn core the mismatch draws changed and the notch depth read -19.53 dB in one
+       of the 20 seeds at tt, against the own limit of -20 dB; another draw of the old core
+       (``--seed 4244``) read -18.41 dB.
+     - The residue at f0 was split into the HP-path gain (gm2 copy over gm4), DDA4's tail ratio and
+       the copy outputs' band-pass leak, and the devices that lead them were made larger: DDA bias
+       and tail units of 80 um2 and OTA sink mirror units of 140 um2 (Design failures, Notch lost
+       again after the redraw).
+     - Own rows notch_null_mismatch, notch_pass_low_mismatch and notch_pass_high_mismatch at every
+       corner, and ota_copy_match.
+   * - 23
      - minor
      - Each PMOS mirror sat about 130 um from its triplet. The Metal3 spines followed the port
        order at 0.4 um spacing, so x ran beside y for 181 um and y beside zc2 for 123 um.
      - Mirrors beside their pairs, and x, y, zc2 and the tail nets kept apart or shielded by AGND
        (a vss shield would add load from x and y to vss).
      - ``make layout`` and the extracted core in every whole-circuit row.
-   * - 23
+   * - 24
      - major
      - C1, C2 and the Z capacitor had their bottom plates on vss while every signal is taken about
        AGND. AGND ripple reached LP at +7.2 dB and HP at +7.8 dB near 1 kHz (tt, extracted core).
@@ -245,14 +256,14 @@ design now carries their fixes.
        stab bench both use.
      - Own rows agnd_rejection_100hz and agnd_rejection_1khz (bench reject) at every corner, and
        the datasheet's figures at 10 kHz and at the other Q codes.
-   * - 24
+   * - 25
      - minor
      - No row held the supply rejection, which reached -32.1 dB at 10 kHz at HP and -24.6 dB near
        80 kHz (tt).
      - The supply ripple enters at the filter nodes, not the buffers, so it is stated with its
        cause and held by rows.
      - Own rows vdd_rejection_1khz and vdd_rejection_10khz (bench reject) at every corner.
-   * - 25
+   * - 26
      - major
      - With the machine loaded about twice over, the model bench did not finish its 32
        whole-circuit AC runs within its 15 minutes, so model_f0 had no value at any corner. At tt
@@ -262,14 +273,14 @@ design now carries their fixes.
        sources in place, and stderr is kept in a log of its own.
      - model_f0 at tt, slow and fast, the model bench at tt and 70 C, and the CI time under load
        (closing note of the change).
-   * - 26
+   * - 27
      - minor
      - The model read its parameter file loosely: a decimal comma, a duplicated line hiding a
        missing one, a negative or zero C, gm ro or DAC weight, and a Q ratio of 10 each ran without
        a word. An unknown code warned only once, and an unconnected temp_c ran the model at 0 C.
      - Each bad input stops the model with an error that names it, and every unknown code warns.
      - The model's tests, one case file each.
-   * - 27
+   * - 28
      - minor
      - ``make main`` stopped on a fresh clone for want of the drawn core, and the main job had grown
        to 3 min 53 s.

@@ -63,8 +63,8 @@ control interface.
 
 | cell | contents |
 |---|---|
-| ota | weak-inversion NMOS input triplet (a unit pair between two 10:1 pairs, tails 2:3:3) of 5 um by 5 um units, PMOS mirrors halved at the outputs and a 2:1 HV NMOS mirror, cascoded outputs z and copy zc, 40 nA tail in HV half units of 200 um2 (w 20 um, l 10 um, two fingers), gm 150 nS |
-| dda | unity-gain difference buffer w = z - n + p, two NMOS pairs into a folded cascode, 245 nA with its bias, 0.5 pF cmim at w, fb port for loop benches |
+| ota | weak-inversion NMOS input triplet (a unit pair between two 10:1 pairs, tails 2:3:3) of 5 um by 5 um units, PMOS mirrors halved at the outputs and a 2:1 HV NMOS mirror of 140 um2 units, cascoded outputs z and copy zc, 40 nA tail in HV half units of 200 um2 (w 20 um, l 10 um, two fingers), gm 150 nS |
+| dda | unity-gain difference buffer w = z - n + p, two NMOS pairs into a folded cascode, 245 nA with its bias, bias and tail in HV units of 80 um2, 0.5 pF cmim at w, fb port for loop benches |
 | vddda | one ota and one dda |
 | vddda23 | VDDDA2 and VDDDA3 as one flat leaf with the dummies and ties of its drawing, written by `tools/make_vddda23.py` from ota and dda; the drawn core |
 | f0dac | 5-bit binary current-steering DAC, (16 + code) units of 5 nA (160 nA at code 16), a quarter of the sum at each of four matched outputs; written by `tools/make_dacs.py` |
@@ -82,12 +82,12 @@ current, 5.01 nA at tt in the schematic run named under Results.
 ## Layout
 
 `layout/vddda23.py` draws vddda23 with the kit's PCells into `build/gds/vddda23.gds` (`make layout`),
-in a box of 223.1 by 243.9 um. Each matched group is placed point-symmetric about the centre of its
+in a box of 212.4 by 280.7 um. Each matched group is placed point-symmetric about the centre of its
 array, so its units share one centroid with the other groups of its family and with the same group
 of the other OTA. OTA2 and OTA3 share one tail array of eight rows of eight half units, checkered by
 OTA, one triplet array of two rows of 24 units, and one NMOS and one PMOS mirror row. Each buffer's
 pairs stand in the order z fb p n n p fb z, and its tail and bias units form three rows about its
-fifth bias diode. Every row ends in a named dummy (50 in all), which the schematic lists so that
+fifth bias diode, with the arrays of the two buffers stacked. Every row ends in a named dummy (50 in all), which the schematic lists so that
 both LVS decks see them. All PMOS sit in one NWell. The substrate and well ties are PCell strips
 under each row, and the schematic lists each of them with its size, since the kit's KLayout LVS deck
 compares their area and perimeter; the drawing script stops if its ties and the schematic's differ.
@@ -98,7 +98,7 @@ Metal3, which takes the coupling from x to y from 19.0 fF to 0.3 fF.
 placement, and fails above 0.1 um for groups of two or more units; it reads 0.000 um over 32
 comparisons. The ten single devices (the triplets' centre and cross units, the mirrors' z and copy
 outputs and the cascodes) can't be halved without changing their current density, so each sits in
-the place next to its OTA2 or OTA3 twin, at most 11.28 um away (limit one unit pitch).
+the place next to its OTA2 or OTA3 twin, at most 15.42 um away (limit one unit pitch).
 
 ![vddda23 as drawn](doc/vddda23_layout.png)
 
