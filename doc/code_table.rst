@@ -22,66 +22,66 @@ whole circuit's AC on transistors with the extracted core is marked extracted.
    * - tt
      - 0
      - 14
-     - 992.6
-     - 1058.2
+     - 990.6
+     - 1056.2
      - not run
      - not run
    * - tt
      - 27
      - 17
-     - 992.8
-     - 963.0
+     - 991.0
+     - 961.1
      - 17
-     - 994.4
+     - 992.5
    * - tt
      - 70
      - 22
-     - 998.7
-     - 842.3
+     - 996.9
+     - 840.7
      - not run
      - not run
    * - slow
      - 0
      - 18
-     - 1010.7
-     - 951.8
+     - 1009.0
+     - 950.1
      - 18
-     - 1007.2
+     - 1005.4
    * - slow
      - 27
      - 21
-     - 1000.2
-     - 866.2
+     - 998.5
+     - 864.7
      - not run
      - not run
    * - slow
      - 70
      - 26
-     - 991.7
-     - 757.6
+     - 990.1
+     - 756.3
      - not run
      - not run
    * - fast
      - 0
      - 11
-     - 1003.5
-     - 1188.0
+     - 1001.3
+     - 1185.5
      - not run
      - not run
    * - fast
      - 27
      - 14
-     - 1013.9
-     - 1081.2
+     - 1011.7
+     - 1078.8
      - not run
      - not run
    * - fast
      - 70
      - 18
-     - 1004.2
-     - 945.7
+     - 1002.1
+     - 943.6
      - 18
-     - 1010.5
+     - 1008.4
 
 The whole circuit at tt with code 16 gave the following, against the model with the tt
 parameter file.
@@ -95,12 +95,12 @@ parameter file.
      - model error (%)
    * - 0
      - 1054.1
-     - 1058.2
-     - +0.39
+     - 1056.2
+     - +0.19
    * - 70
      - 849.0
-     - 842.3
-     - -0.79
+     - 840.7
+     - -0.98
 
 Q of the model at every Q code, at the code chosen for each corner at its own temperature.
 
@@ -117,71 +117,71 @@ Q of the model at every Q code, at the code chosen for each corner at its own te
      - 17
      - 0
      - 0.71
-     - 0.725
-     - 993.2
-   * - tt
-     - 17
-     - 1
-     - 1.00
-     - 1.016
-     - 992.8
-   * - tt
-     - 17
-     - 2
-     - 1.50
-     - 1.531
-     - 992.5
-   * - tt
-     - 17
-     - 3
-     - 2.50
-     - 2.584
-     - 992.0
-   * - slow
-     - 18
-     - 0
-     - 0.71
      - 0.727
-     - 1011.1
+     - 991.4
+   * - tt
+     - 17
+     - 1
+     - 1.00
+     - 1.019
+     - 991.0
+   * - tt
+     - 17
+     - 2
+     - 1.50
+     - 1.539
+     - 990.5
+   * - tt
+     - 17
+     - 3
+     - 2.50
+     - 2.611
+     - 990.0
+   * - slow
+     - 18
+     - 0
+     - 0.71
+     - 0.728
+     - 1009.4
    * - slow
      - 18
      - 1
      - 1.00
-     - 1.017
-     - 1010.7
+     - 1.020
+     - 1009.0
    * - slow
      - 18
      - 2
      - 1.50
-     - 1.531
-     - 1010.4
+     - 1.539
+     - 1008.5
    * - slow
      - 18
      - 3
      - 2.50
-     - 2.582
-     - 1009.9
+     - 2.606
+     - 1008.0
    * - fast
      - 18
      - 0
      - 0.71
-     - 0.724
-     - 1004.6
+     - 0.726
+     - 1002.5
    * - fast
      - 18
      - 1
      - 1.00
-     - 1.015
-     - 1004.2
+     - 1.019
+     - 1002.1
    * - fast
      - 18
      - 2
      - 1.50
-     - 1.531
-     - 1003.8
+     - 1.541
+     - 1001.6
    * - fast
      - 18
      - 3
      - 2.50
-     - 2.590
-     - 1003.4
+     - 2.620
+     - 1001.1

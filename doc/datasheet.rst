@@ -178,30 +178,30 @@ fixed seeds.
    * - Supply current
      - code 16, Q = 1, from power-up
      - at most 3.3 uA
-     - 2.269
+     - 2.267
      -
      -
      - uA
    * - f0 before the code is chosen (stretch)
      - code 16
      - 800 to 1200 Hz
-     - 964.5
-     - 948.5
-     - 951.6
+     - 962.6
+     - 946.8
+     - 949.6
      - Hz
    * - f0 at the best code
      - Q = 1
      - 960 to 1040 Hz
-     - 994.4
-     - 1007.2
-     - 1010.5
+     - 992.5
+     - 1005.4
+     - 1008.4
      - Hz
    * - f0 at the best code, 20 seeds
      - Q = 1
      - 960 to 1040 Hz
-     - 985.9 to 1012.9
-     - 985.4 to 1013.9
-     - 986.3 to 1015.6
+     - 986.2 to 1015.5
+     - 985.1 to 1015.5
+     - 986.4 to 1014.9
      - Hz
    * - Q at the Q = 1 setting
      - code 16, untrimmed
@@ -213,23 +213,23 @@ fixed seeds.
    * - Q at the Q = 1 setting, 20 seeds
      - code 16, untrimmed
      - 0.75 to 1.25
-     - 0.958 to 1.102
-     - 0.955 to 1.110
-     - 0.963 to 1.090
+     - 0.989 to 1.114
+     - 0.988 to 1.123
+     - 0.989 to 1.101
      -
    * - Q change over the 32 codes
      - Q = 1
      - under 10 %
-     - 0.56
-     - 0.57
-     - 0.77
+     - 0.60
+     - 0.62
+     - 0.82
      - %
    * - Q settings against 21:15:10:6
      - code 16, worst of four
      - at most 5 %
+     - 2.13
      - 1.87
-     - 1.63
-     - 1.76
+     - 2.07
      - %
    * - LP gain at 100 Hz
      -
@@ -241,35 +241,35 @@ fixed seeds.
    * - LP THD, 50 mV peak at 200 Hz
      - transient
      - at most 2 %
-     - 0.016
      - 0.017
-     - 0.018
+     - 0.017
+     - 0.019
      - %
    * - LP THD, 50 mV peak at 1 kHz
      - transient
      - at most 2 %
-     - 0.083
-     - 0.084
-     - 0.085
+     - 0.102
+     - 0.105
+     - 0.105
      - %
    * - LP compression, 50 mV peak at 1 kHz
      - against small signal
      - at most 0.5 dB
-     - -0.06
+     - -0.07
      - -0.04
      - -0.08
      - dB
    * - LP output noise
      - 100 Hz to 10 kHz, .noise
      - at most 300 uVrms (150 stretch)
-     - 95.2
+     - 94.2
      -
      -
      - uVrms
    * - Worst output noise of LP, BP, HP, NOTCH
      - 100 Hz to 10 kHz, .noise
      - at most 300 uVrms
-     - 185.9
+     - 185.6
      -
      -
      - uVrms
@@ -283,16 +283,16 @@ fixed seeds.
    * - Notch depth at f0
      - code 16
      - at most -20 dB
-     - -30.5
-     - -30.5
-     - -30.3
+     - -31.5
+     - -30.4
+     - -29.9
      - dB
    * - Notch depth at f0, 20 seeds
      - code 16
      - at most -20 dB
-     - -41.7 to -20.6
-     - -43.6 to -20.3
-     - -43.4 to -21.0
+     - -37.6 to -24.1
+     - -48.5 to -23.1
+     - -36.9 to -25.1
      - dB
    * - NOTCH gain at 100 Hz
      -
@@ -304,41 +304,212 @@ fixed seeds.
    * - NOTCH gain at 10 kHz
      -
      - -1 to 1 dB
-     - -0.42
-     - -0.40
-     - -0.48
+     - -0.38
+     - -0.37
+     - -0.44
      - dB
    * - BP peak gain over Q
      -
      - 0.9 to 1.1
-     - 0.993
+     - 0.996
+     - 0.996
      - 0.994
-     - 0.992
      -
    * - Phase margin, worst loop
      - four buffers into their samplers, OTA4 at Z
      - at least 55 deg
-     - 65.5
-     - 66.6
-     - 64.2
+     - 62.1
+     - 63.2
+     - 60.9
      - deg
    * - Start-up time
      - outputs within 30 mV, supply within 5 %
      - at most 5 ms
-     - 1.90
-     - 2.05
-     - 1.75
+     - 0.155
+     - 0.184
+     - 0.122
      - ms
    * - Model f0 against the transistors
      - worst of the 32 codes, Q = 1
      - at most 5 %
-     - 0.21
-     - 0.36
-     - 0.72
+     - 0.22
+     - 0.37
+     - 0.74
      - %
 
+.. list-table:: Schematic, run G
+   :header-rows: 1
+   :widths: 24 22 16 10 10 10 8
+
+   * - parameter
+     - conditions
+     - limit
+     - tt
+     - slow
+     - fast
+     - unit
+   * - Supply current
+     - code 16, Q = 1, from power-up
+     - at most 3.3 uA
+     - not measured
+     -
+     -
+     - uA
+   * - f0 before the code is chosen (stretch)
+     - code 16
+     - 800 to 1200 Hz
+     - 971.7
+     - 955.0
+     - 959.5
+     - Hz
+   * - f0 at the best code
+     - Q = 1
+     - 960 to 1040 Hz
+     - 1001.8
+     - 1014.1
+     - 989.2
+     - Hz
+   * - f0 at the best code, 20 seeds
+     - Q = 1
+     - 960 to 1040 Hz
+     - 991.0 to 1013.8
+     - 987.1 to 1013.0
+     - 985.8 to 1014.9
+     - Hz
+   * - Q at the Q = 1 setting
+     - code 16, untrimmed
+     - 0.75 to 1.25
+     - 1.018
+     - 1.020
+     - 1.015
+     -
+   * - Q at the Q = 1 setting, 20 seeds
+     - code 16, untrimmed
+     - 0.75 to 1.25
+     - 0.963 to 1.079
+     - 0.959 to 1.084
+     - 0.966 to 1.070
+     -
+   * - Q change over the 32 codes
+     - Q = 1
+     - under 10 %
+     - 0.57
+     - 0.58
+     - 0.91
+     - %
+   * - Q settings against 21:15:10:6
+     - code 16, worst of four
+     - at most 5 %
+     - 2.08
+     - 1.82
+     - 1.89
+     - %
+   * - LP gain at 100 Hz
+     -
+     - 0 +-0.5 dB
+     - 0.045
+     - 0.047
+     - 0.034
+     - dB
+   * - LP THD, 50 mV peak at 200 Hz
+     - transient
+     - at most 2 %
+     - 0.015
+     - 0.015
+     - 0.019
+     - %
+   * - LP THD, 50 mV peak at 1 kHz
+     - transient
+     - at most 2 %
+     - 0.104
+     - 0.102
+     - 0.111
+     - %
+   * - LP compression, 50 mV peak at 1 kHz
+     - against small signal
+     - at most 0.5 dB
+     - -0.06
+     - -0.03
+     - -0.07
+     - dB
+   * - LP output noise
+     - 100 Hz to 10 kHz, .noise
+     - at most 300 uVrms (150 stretch)
+     - 94.6
+     -
+     -
+     - uVrms
+   * - Worst output noise of LP, BP, HP, NOTCH
+     - 100 Hz to 10 kHz, .noise
+     - at most 300 uVrms
+     - 186.1
+     -
+     -
+     - uVrms
+   * - Selectivity of LP and HP
+     - 200 Hz and 5 kHz tones, with the logic
+     - at least 20 dB
+     - 27.3
+     - 26.9
+     - 27.0
+     - dB
+   * - Notch depth at f0
+     - code 16
+     - at most -20 dB
+     - -31.5
+     - -35.7
+     - -32.9
+     - dB
+   * - Notch depth at f0, 20 seeds
+     - code 16
+     - at most -20 dB
+     - -38.7 to -23.7
+     - -38.7 to -22.9
+     - -38.1 to -24.5
+     - dB
+   * - NOTCH gain at 100 Hz
+     -
+     - -1 to 1 dB
+     - -0.05
+     - -0.05
+     - -0.06
+     - dB
+   * - NOTCH gain at 10 kHz
+     -
+     - -1 to 1 dB
+     - -0.28
+     - -0.28
+     - -0.32
+     - dB
+   * - BP peak gain over Q
+     -
+     - 0.9 to 1.1
+     - 0.995
+     - 0.996
+     - 0.994
+     -
+   * - Phase margin, worst loop
+     - four buffers into their samplers, OTA4 at Z
+     - at least 55 deg
+     - 56.5
+     - 58.0
+     - 54.9 (missed)
+     - deg
+   * - Start-up time
+     - outputs within 30 mV, supply within 5 %
+     - at most 5 ms
+     - not measured
+     - not measured
+     - 0.127
+     - ms
+
+On the schematic netlist (run G) the OTA4 loop's phase margin misses at fast, since the schematic
+lacks the wiring that the drawn core adds at z, and the supply and startup benches stopped at the
+reference pin at tt (startup also at slow), so those figures are not measured there. The pending
+list holds both. The extracted run, which signs off, meets every row.
+
 The logic's own supply is 3.3 nA at tt (leakage, metered in the supply bench of run A). Code 16
-chosen at 27 C gives 1054.1 Hz at 0 C and 849.0 Hz at 70 C at tt (stretch row of the fixed-code
+chosen at 27 C gives 1052.1 Hz at 0 C and 847.3 Hz at 70 C at tt (stretch row of the fixed-code
 drift, unmet, run A).
 
 .. list-table:: Further figures, tt
@@ -349,7 +520,7 @@ drift, unmet, run A).
      - value
      - source
    * - Q at the four Q codes, code 16
-     - 0.727, 1.018, 1.535 and 2.593
+     - 0.726, 1.018, 1.535 and 2.599
      - extracted, run A
    * - Input at 1 % LP THD
      - 435 mV peak at 200 Hz, 91 mV peak at 1 kHz
@@ -358,8 +529,109 @@ drift, unmet, run A).
      - 70.4 dB at 200 Hz, 55.6 dB at 1 kHz
      - extracted, run C
    * - f0 of the model at code 16
-     - 963.0 Hz (transistors 964.5 Hz)
+     - 961.1 Hz (transistors 962.6 Hz)
      - model, run A
+
+AGND and supply rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+C1, C2 and the Z capacitor take AGND as their bottom plate, so a common move of AGND moves every
+output with it. The tables give the gain from a ripple source to each output taken about AGND, with
+the input source riding on AGND for the AGND figures, at code 16 (bench reject). The rows hold the
+worst output at Q = 1.
+
+.. list-table:: Ripple to each output at Q = 1, dB, tt / slow / fast (extracted, run A)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - source, frequency
+     - LP
+     - BP
+     - HP
+     - NOTCH
+     - limit (worst)
+   * - AGND, 100 Hz
+     - -42.4 / -42.9 / -41.0
+     - -66.0 / -67.4 / -58.7
+     - -65.7 / -63.7 / -70.1
+     - -44.3 / -44.8 / -42.9
+     - at most -30
+   * - AGND, 1 kHz
+     - -23.6 / -24.4 / -22.8
+     - -24.4 / -24.9 / -23.5
+     - -27.4 / -28.1 / -26.1
+     - -36.2 / -37.5 / -36.2
+     - at most -20
+   * - AGND, 10 kHz
+     - -14.4 / -14.4 / -14.1
+     - -14.0 / -14.0 / -13.7
+     - -7.9 / -8.3 / -7.2
+     - -8.0 / -8.3 / -7.3
+     - none
+   * - vdd, 100 Hz
+     - -66.9 / -68.1 / -52.6
+     - -77.3 / -76.0 / -63.3
+     - -83.0 / -82.2 / -69.4
+     - -68.3 / -69.6 / -54.4
+     - none
+   * - vdd, 1 kHz
+     - -47.3 / -48.2 / -45.4
+     - -49.9 / -50.5 / -48.0
+     - -48.8 / -49.2 / -46.9
+     - -58.9 / -60.7 / -57.6
+     - at most -35
+   * - vdd, 10 kHz
+     - -57.5 / -58.7 / -56.3
+     - -50.7 / -51.8 / -49.6
+     - -31.9 / -32.6 / -30.7
+     - -31.9 / -32.7 / -30.8
+     - at most -25
+
+.. list-table:: Ripple at 1 kHz against the Q code, dB, tt (extracted, run F)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Q code (Q)
+     - AGND to LP
+     - AGND to BP
+     - AGND to HP
+     - AGND to NOTCH
+     - vdd, worst
+   * - 0 (0.7)
+     - -25.2
+     - -26.3
+     - -30.4
+     - -35.6
+     - -49.3
+   * - 1 (1.0)
+     - -23.6
+     - -24.4
+     - -27.4
+     - -36.2
+     - -47.3
+   * - 2 (1.5)
+     - -21.3
+     - -21.8
+     - -23.8
+     - -37.3
+     - -44.6
+   * - 3 (2.5)
+     - -18.1
+     - -18.2
+     - -19.3
+     - -39.8
+     - -40.9
+
+Around f0 the AGND figures are set by the load that x and y still carry to vss, about 1.0 and
+0.6 pF of gate and junction capacitance. Each injects -sC times the AGND move, so AGND reaches LP
+at f0 as about Q Cx/C1 + (1 + jQ) Cy/C2, which grows with Q: -18.1 dB at Q = 2.5 (run F), against
+the 20 dB that the row holds at Q = 1 alone. At 10 kHz LP and BP are limited by each buffer's
+output impedance (about 1.1 Mohm) into its 2 pF sampler on vss, and HP and NOTCH by the gate load
+of OTA4 at z on vss. The supply ripple enters at the filter nodes, not at the buffers, and HP and
+NOTCH follow z at 10 kHz. The AGND pin carries about 48.3 pF to the filter nodes, which the chip's
+AGND driver must hold, and its own noise now reaches every output about vss at about unity gain,
+while it cancels for a converter that samples about AGND. The bench's AGND is an ideal source
+behind 1 kOhm, so the AGND driver's noise is not in the noise rows.
 
 .. list-table:: Over 200 seeds (extracted, run D)
    :header-rows: 1
@@ -412,6 +684,24 @@ otherwise.
 .. figure:: extracted/tones_tt.png
 
    LP and HP with 200 Hz and 5 kHz at the input, through the samplers (extracted, run A).
+
+The same curves on the schematic netlist (run G):
+
+.. figure:: schematic/response_tt.png
+
+   LP, BP, HP and NOTCH at code 16, Q = 1 (schematic, run G).
+
+.. figure:: schematic/q_codes_tt.png
+
+   BP at the four Q codes, code 16 (schematic, run G).
+
+.. figure:: schematic/noise_lp_tt.png
+
+   LP output noise density at code 16, Q = 1 (schematic, run G).
+
+.. figure:: schematic/tones_tt.png
+
+   LP and HP with 200 Hz and 5 kHz at the input, through the samplers (schematic, run G).
 
 .. figure:: vddda23_layout.png
 
@@ -494,23 +784,23 @@ with the extracted core (run A at each corner's own temperature, run E at the ot
      - 27 C
      - 70 C
    * - tt
-     - 14 (extracted: 14, 988.7 Hz)
-     - 17 (extracted: 17, 994.4 Hz)
-     - 22 (extracted: 22, 1006.5 Hz)
+     - 14 (extracted: 14, 986.8 Hz)
+     - 17 (extracted: 17, 992.5 Hz)
+     - 22 (extracted: 22, 1004.6 Hz)
    * - slow
-     - 18 (extracted: 18, 1007.2 Hz)
-     - 21 (extracted: 21, 1002.5 Hz)
-     - 26 (extracted: 26, 1000.7 Hz)
+     - 18 (extracted: 18, 1005.4 Hz)
+     - 21 (extracted: 21, 1000.8 Hz)
+     - 26 (extracted: 26, 999.0 Hz)
    * - fast
-     - 11 (extracted: 11, 999.4 Hz)
-     - 14 (extracted: 14, 1014.5 Hz)
-     - 18 (extracted: 18, 1010.5 Hz)
+     - 11 (extracted: 11, 997.2 Hz)
+     - 14 (extracted: 14, 1012.3 Hz)
+     - 18 (extracted: 18, 1008.4 Hz)
 
 The model and the transistors choose the same code in each of the nine cases. The f0 code table (in
 doc/) gives f0 at each of these codes and the model's Q at every Q code.
 
-Code 16, chosen at 27 C at tt, gives 1054.1 Hz at 0 C and 849.0 Hz at 70 C with the extracted core
-(run A), and 1058.2 and 842.3 Hz in the model (run B). The section therefore does not hold f0 within
+Code 16, chosen at 27 C at tt, gives 1052.1 Hz at 0 C and 847.3 Hz at 70 C with the extracted core
+(run A), and 1056.2 and 840.7 Hz in the model (run B). The section therefore does not hold f0 within
 1 kHz +-4% over temperature with a fixed code, and the stretch row for the fixed-code drift stays
 unmet by design.
 
@@ -536,13 +826,13 @@ model's f0 or Q when that term is removed.
      - before
      - 993.6 Hz (-0.6 %)
      - model, tt
-   * - load of x and y (OTA gates and wiring, 1.04 and 0.67 pF)
+   * - load of x and y (OTA gates and wiring, 1.10 and 0.76 pF)
      - before
-     - -3.5 %
+     - -3.7 %
      - model, tt
    * - mirror delay of the OTAs (excess phase)
      - before
-     - +0.4 %
+     - +0.5 %
      - model, tt
    * - gm ro of the OTAs
      - before
@@ -550,7 +840,7 @@ model's f0 or Q when that term is removed.
      - model, tt
    * - process, supply and capacitor corners, code 16
      - before
-     - 964.5, 948.5 and 951.6 Hz at tt, slow and fast (-3.6 to -5.2 %)
+     - 962.6, 946.8 and 949.6 Hz at tt, slow and fast (-3.7 to -5.3 %)
      - extracted, run A
    * - crossing of fast transistors with worst-case passives, code 16
      - before
@@ -558,7 +848,7 @@ model's f0 or Q when that term is removed.
      - extracted, crossings run
    * - temperature 0 to 70 C at a fixed code, tt
      - before, and after unless the code is chosen again
-     - 1054.1 Hz at 0 C and 849.0 Hz at 70 C (+9.3 % and -12.0 % against 964.5 Hz at 27 C)
+     - 1052.1 Hz at 0 C and 847.3 Hz at 70 C (+9.3 % and -12.0 % against 962.6 Hz at 27 C)
      - extracted, run A
    * - mismatch, code 16, 200 seeds at tt
      - before
@@ -574,8 +864,8 @@ model's f0 or Q when that term is removed.
      - extracted, run A
    * - f0 at the best code over the corners
      - after
-     - 994.4, 1007.2 and 1010.5 Hz at codes 17, 18 and 18 (tt, slow, fast), and 985.4 to
-       1015.6 Hz over the 20 seeds at each corner
+     - 992.5, 1005.4 and 1008.4 Hz at codes 17, 18 and 18 (tt, slow, fast), and 985.1 to
+       1015.5 Hz over the 20 seeds at each corner
      - extracted, run A
    * - f0 at the best code, 200 seeds at each corner
      - after
@@ -597,7 +887,7 @@ model's f0 or Q when that term is removed.
      - +0.7 %
      - model, tt
    * - mirror delay of the OTAs (excess phase)
-     - +1.1 %
+     - +1.5 %
      - model, tt
    * - gm ro of the OTAs
      - below 0.1 %
@@ -606,7 +896,7 @@ model's f0 or Q when that term is removed.
      - 1.018, 1.019 and 1.016 at tt, slow and fast
      - extracted, run A
    * - change over the 32 f0 codes
-     - 0.56 to 0.77 %
+     - 0.60 to 0.82 %
      - extracted, run A
    * - mismatch, 200 seeds at tt
      - 0.952 to 1.107 (standard deviation 2.6 %)
@@ -620,7 +910,7 @@ Using the section
 -----------------
 
 At power-up, hold rst_n low while vdd ramps. The logic then holds code 16 and Q = 1, and the
-section settles within 2.05 ms of the supply (outputs within 30 mV, supply current within
+section settles within 0.19 ms of the supply (outputs within 30 mV, supply current within
 5%). Then write the chosen f0 code and the Q code with one wr edge. A code change moves the DAC
 currents at once. The filter settles with its own time constant, Q / (pi f0), about 0.3 ms at Q = 1.
 
@@ -644,6 +934,9 @@ Unmet and estimated items
   operating point settled with the bias off. A power-up transient of that seed at Q code 3 reached
   the normal operating point. Every seed with a figure meets the specification's rows for f0 and
   Q.
+- On the schematic netlist (run G), the OTA4 loop's phase margin reads 54.9 degrees at fast, below
+  55, and the supply and startup benches stop at the reference pin at tt (startup also at slow).
+  The extracted run, which signs off, meets both rows at every corner.
 - The control logic's power is taken from the transistors (the supply bench meters the logic's own
   supply). The flow's own power report was not used.
 
@@ -657,24 +950,37 @@ Runs
    * - run
      - what was run
    * - A
-     - ``.ci/run`` on a clean clone of commit 8a3c2a1 with an empty HOME, 2026-12-25, 20 min 9 s on
-       8 cores. Its ``signoff run signoff/biquad.toml`` printed SIGNOFF PASS (39 of 39 items, three
-       planted faults caught), and ``signoff run signoff/core.toml`` SIGNOFF PASS. The core is its
-       extracted layout; the other analog blocks are schematics with estimated wire loads.
+     - ``.ci/run`` on a clean clone of commit 2a1d1c6 with an empty HOME, 2026-12-25, 12 min 49 s
+       on 8 cores. Its ``signoff run signoff/biquad.toml`` printed SIGNOFF PASS (43 of 43 items,
+       three planted faults caught), and ``signoff run signoff/core.toml`` SIGNOFF PASS (two planted
+       faults caught). The core is its extracted layout; the other analog blocks are schematics with
+       estimated wire loads.
    * - B
      - ``make codes`` on the model bench's parameter files of run A (tt, slow and fast), which
        writes the f0 code table.
    * - C
      - ``make range`` (LP THD and gain against amplitude at 200 Hz and 1 kHz, and the noise) at tt
-       on the circuit of commit b04f37e, whose analog section equals that of run A, 2026-12-25
-       (Large-signal range, in doc/).
+       on the circuit of commit b04f37e, 2026-12-25 (Large-signal range, in doc/). That circuit
+       predates the redrawn core, the capacitors on AGND and the larger DDA and OTA sink units of
+       run A.
    * - D
      - ``make mismatch`` (200 fixed seeds of the ac and trim benches at tt, slow and fast) on the
-       circuit of commit b04f37e, 2026-12-25 (Mismatch record, in doc/). The seeds draw the same
-       devices in another instance order than run A, so seed k of the two runs differs.
+       circuit of commit b04f37e, 2026-12-25 (Mismatch record, in doc/), before the core was
+       redrawn and its DDA and OTA sink units made larger, so its notch figures are those of the
+       older circuit. The seeds of the two runs draw different devices, so seed k of the two differs.
    * - E
      - the trim bench at the other two temperatures of each corner, by ``signoff sim
-       signoff/biquad.toml trim --corner CORNER --at temp=T1,T2`` on commit 2a514f6, 2026-12-25.
+       signoff/biquad.toml trim --corner CORNER --at temp=T1,T2`` on a clean clone of commit
+       2a1d1c6, 2026-12-25, the extracted core as in run A. Only the nominal figures are used. At
+       slow and 27 C the operating point of mismatch sample 3 was still in gmin stepping after
+       15 minutes, and that run was ended, so the slow run has no mismatch figures.
+   * - F
+     - ``signoff sim signoff/biquad.toml reject --corner tt --at qcode=0,1,2,3`` on commit 2a1d1c6,
+       2026-12-25, the extracted core as in run A.
+   * - G
+     - every bench of ``signoff/biquad.toml`` but the model, the logic's testbench and its flow, by
+       ``signoff sim signoff/biquad.toml ... --schematic -j 8`` on a clean clone of commit 2a1d1c6,
+       2026-12-25, 555 s on 8 cores. Every cell is its schematic.
    * - crossings
-     - ``make crossings`` on commit df2ab9d, whose analog section equals that of run A (Crossings
-       of the ranges, in doc/).
+     - ``make crossings`` on commit df2ab9d (Crossings of the ranges, in doc/), on the circuit
+       before the redrawn core, the capacitors on AGND and the larger DDA and OTA sink units.

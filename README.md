@@ -108,57 +108,68 @@ Every figure comes from ngspice on the transistors at the corners tt (1.2 V, 27 
 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). Mismatch rows run
 the same 20 fixed seeds at each corner named, and give the range over the seeds. Rows with a tt
 figure alone are held at tt. Every binding row of the specification that runs on the transistors,
-and every row of the design review, is met on both netlists. The model's agreement with the
+and every row of the design review, is met in the extracted run; the schematic run misses two (see
+its table). The model's agreement with the
 transistors and the rows of the control logic are met in the extracted run. The crossings of the
 ranges, the 200-seed mismatch record and the large-signal range are recorded apart (Crossings of
-the ranges, Mismatch record and Large-signal range, in doc/). Over 200 seeds at each corner every
-seed with a figure meets the specification's rows for f0 and Q, while the project's own notch rows
-miss in a few seeds (notch depth -19.8 dB in one seed at slow, NOTCH at 10 kHz -1.07 dB in one seed),
-and one seed at slow gave no figure at Q code 3. The datasheet (doc/datasheet.rst)
+the ranges, Mismatch record and Large-signal range, in doc/), each on a commit that it names, before
+the core was redrawn, the capacitors moved to AGND and the DDA and OTA sink units made larger. Over
+200 seeds at each corner of that record every seed with a figure meets the specification's rows for
+f0 and Q, while the project's own notch rows miss in a few seeds (notch depth -19.8 and -20.0 dB in
+two seeds at slow, NOTCH at 10 kHz -1.03 to -1.07 dB in one seed at every corner), and one seed at
+slow gave no figure at Q code 3. The datasheet (doc/datasheet.rst)
 gives the figures of the extracted run with their limits, the error budget of f0 and Q, and the
 f0 code to choose over temperature.
 
 ### Schematic
 
-Run: every bench of `signoff/biquad.toml` by `signoff sim ... --schematic -j 8` on the cells of
-commit df2ab9d, 2026-12-25, 566 s on 8 cores. The func and supply benches, which now run the
-synthesised control logic with a reset and two writes through wr, were run again by
-`signoff sim signoff/biquad.toml func supply --schematic` on the files of commit 1fb9fd2, and their
-rows below are from that run. Every cell is its schematic, with junction areas and the estimated
-wire loads of the top cell. The model bench and the logic's testbench and flow were not run on
-this netlist.
+Run: every bench of `signoff/biquad.toml` but the model, the logic's testbench and its flow, by
+`signoff sim signoff/biquad.toml ... --schematic -j 8` on a clean clone of commit 2a1d1c6,
+2026-12-25, 555 s on 8 cores. Every cell is its schematic, with junction areas and the estimated
+wire loads of the top cell, and the func bench runs the synthesised control logic with a reset and
+two writes through wr. Two rows are not met on this netlist, while the extracted run meets both.
+The OTA4 loop's phase margin reads 54.9 degrees at fast (60.9 with the extracted core): the larger
+OTA sink mirror lowered the output mirror pole to 107 kHz, and the schematic lacks the wiring that
+the drawn core adds at z. The supply and startup benches stopped at tt (and startup at slow) near
+64 us with the time step collapsing at node iref, the failure of the power-up at the reference pin
+whose cause is not yet found (Design failures, Power-up stopped again at the reference pin). Both
+stand in the pending list.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| main_tt, main_all: LP and HP selectivity, two tones (func) | >= 20 dB | 27.2 | 26.9 | 27.0 |
-| f0_trimmed: f0 at the best code (trim) | 960 to 1040 Hz | 1000.8 | 1013.1 | 988.1 |
-| f0_trimmed_mismatch(_corners): 20 seeds (trim) | 960 to 1040 Hz | 985.1 to 1015.2 | 987.7 to 1012.5 | 985.7 to 1012.8 |
-| q_nominal: Q at Q = 1, code 16 (ac) | 0.75 to 1.25 | 1.015 | 1.017 | 1.012 |
-| q_nominal_mismatch(_corners): 20 seeds (ac) | 0.75 to 1.25 | 0.968 to 1.072 | 0.966 to 1.078 | 0.971 to 1.062 |
-| q_vs_code: Q change over 32 codes (qsweep) | < 10% | 0.52 | 0.53 | 0.86 |
+| main_tt, main_all: LP and HP selectivity, two tones (func) | >= 20 dB | 27.3 | 26.9 | 27.0 |
+| f0_trimmed: f0 at the best code (trim) | 960 to 1040 Hz | 1001.8 | 1014.1 | 989.2 |
+| f0_trimmed_mismatch(_corners): 20 seeds (trim) | 960 to 1040 Hz | 991.0 to 1013.8 | 987.1 to 1013.0 | 985.8 to 1014.9 |
+| q_nominal: Q at Q = 1, code 16 (ac) | 0.75 to 1.25 | 1.018 | 1.020 | 1.015 |
+| q_nominal_mismatch(_corners): 20 seeds (ac) | 0.75 to 1.25 | 0.963 to 1.079 | 0.959 to 1.084 | 0.966 to 1.070 |
+| q_vs_code: Q change over 32 codes (qsweep) | < 10% | 0.57 | 0.58 | 0.91 |
 | lp_gain_100hz (ac) | 0 +-0.5 dB | 0.045 | 0.047 | 0.034 |
-| thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.014 | 0.014 | 0.018 |
-| noise_tt, noise_stretch: LP, 100 Hz to 10 kHz (noise) | <= 300 (150) uVrms | 95.3 |  |  |
-| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.269 |  |  |
-| stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 61.4 | 62.9 | 59.7 |
-| startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 1.88 | 2.04 | 1.73 |
-| f0_code16: before the code is chosen (ac, stretch) | 800 to 1200 Hz | 970.7 | 954.1 | 958.4 |
-| noise_all_outputs: worst of LP, BP, HP, NOTCH (noise) | <= 300 uVrms | 186.2 |  |  |
-| notch_null (ac) | <= -20 dB | -30.8 | -34.0 | -31.7 |
-| notch_null_mismatch: 20 seeds (ac) | <= -20 dB | -35.9 to -22.7 | -38.1 to -22.3 | -42.3 to -22.9 |
-| notch_pass_low, notch_pass_high: NOTCH at 100 Hz and 10 kHz (ac) | +-1 dB | -0.05, -0.36 | -0.05, -0.35 | -0.06, -0.41 |
-| notch_pass_low_mismatch, notch_pass_high_mismatch: 20 seeds (ac) | +-1 dB | -0.34 to 0.27; -0.64 to 0.10 | -0.37 to 0.29; -0.66 to 0.15 | -0.33 to 0.22; -0.66 to -0.00 |
-| bp_peak: BP peak gain over Q (ac) | 0.9 to 1.1 | 0.994 | 0.995 | 0.993 |
-| q_ratios: Q codes against 21:15:10:6 (ac) | <= 5% | 1.45 | 1.25 | 1.17 |
+| thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.015 | 0.015 | 0.019 |
+| noise_tt, noise_stretch: LP, 100 Hz to 10 kHz (noise) | <= 300 (150) uVrms | 94.6 |  |  |
+| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | not measured (stopped at iref) |  |  |
+| stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 56.5 | 58.0 | 54.9 (missed) |
+| startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | not measured (stopped at iref) | not measured (stopped at iref) | 0.127 |
+| f0_code16: before the code is chosen (ac, stretch) | 800 to 1200 Hz | 971.7 | 955.0 | 959.5 |
+| noise_all_outputs: worst of LP, BP, HP, NOTCH (noise) | <= 300 uVrms | 186.1 |  |  |
+| notch_null (ac) | <= -20 dB | -31.5 | -35.7 | -32.9 |
+| notch_null_mismatch: 20 seeds (ac) | <= -20 dB | -38.7 to -23.7 | -38.7 to -22.9 | -38.1 to -24.5 |
+| notch_pass_low, notch_pass_high: NOTCH at 100 Hz and 10 kHz (ac) | +-1 dB | -0.05, -0.28 | -0.05, -0.28 | -0.06, -0.32 |
+| notch_pass_low_mismatch, notch_pass_high_mismatch: 20 seeds (ac) | +-1 dB | -0.22 to 0.15; -0.65 to 0.02 | -0.23 to 0.19; -0.69 to 0.05 | -0.22 to 0.10; -0.65 to -0.06 |
+| bp_peak: BP peak gain over Q (ac) | 0.9 to 1.1 | 0.995 | 0.996 | 0.994 |
+| q_ratios: Q codes against 21:15:10:6 (ac) | <= 5% | 2.08 | 1.82 | 1.89 |
 | lp_gain_1khz_large: 50 mV at 1 kHz below small signal (lp1k) | <= 0.5 dB | -0.06 | -0.03 | -0.07 |
-| thd_lp_1khz: 50 mV at 1 kHz (lp1k) | <= 2% | 0.074 | 0.070 | 0.080 |
-| ota_gmro: gm ro at z and zc (ota) | >= 100 | 32155 | 38520 | 12893 |
-| ota_copy_match: copy against main gm, 20 seeds (ota) | <= 5% | 0.24 to 4.48 | 0.25 to 4.82 | 0.23 to 4.01 |
-| dda_error: +-150 mV on z and on p (dda) | <= 1% | 0.25 | 0.48 | 0.24 |
+| thd_lp_1khz: 50 mV at 1 kHz (lp1k) | <= 2% | 0.104 | 0.102 | 0.111 |
+| ota_gmro: gm ro at z and zc (ota) | >= 100 | 40166 | 50803 | 14092 |
+| ota_copy_match: copy against main gm, 20 seeds (ota) | <= 5% | 0.01 to 3.10 | 0.00 to 3.34 | 0.02 to 2.75 |
+| dda_error: +-150 mV on z and on p (dda) | <= 1% | 0.25 | 0.47 | 0.23 |
 | f0dac_dnl (f0dac) | <= 0.5 LSB | 0.001 | 0.001 | 0.001 |
 | qdac_ratio (qdac) | <= 2% | 0.34 | 0.12 | 0.62 |
 | qdac_diode_vds: smallest VDS/UT of a nA diode (qdac) | >= 4.6 | 8.5 | 11.8 | 5.5 |
 | bias_rx_span: worst VDS/UT margin, Rx at 0.68x and 1.33x (bias) | >= 0 | 8.74 | 8.88 | 4.24 |
+| agnd_rejection_100hz: AGND to the worst output, Q = 1 (reject) | <= -30 dB | -42.7 | -43.3 | -41.1 |
+| agnd_rejection_1khz: AGND to the worst output, Q = 1 (reject) | <= -20 dB | -23.9 | -24.7 | -23.1 |
+| vdd_rejection_1khz: vdd to the worst output, Q = 1 (reject) | <= -35 dB | -45.1 | -46.0 | -43.4 |
+| vdd_rejection_10khz: vdd to the worst output, Q = 1 (reject) | <= -25 dB | -32.5 | -33.2 | -31.3 |
 
 ![LP, BP, HP and NOTCH at tt, schematic](doc/schematic/response_tt.png)
 
@@ -170,48 +181,53 @@ this netlist.
 
 ### Extracted core
 
-Run: `.ci/run` on a clean clone of commit 8a3c2a1 with an empty HOME, 2026-12-25, 20 min 9 s on 8
-cores shared with the mismatch record. Its `signoff run signoff/biquad.toml` printed SIGNOFF PASS
-(39 of 39 items, and the three planted faults caught) in 1148 s of simulation. vddda23 is its
-layout, extracted with capacitance by signoff from `build/gds/vddda23.gds`; the other cells are
-schematics with the estimated wire loads of the top cell, and the control logic is its synthesised
-netlist of kit standard cells. The model row compares the model with the whole circuit's AC at the
-32 codes, and the logic rows come from Icarus and from the stock flow, timed at slow and fast. The
-Q decode sits in the benches since commit 1fb9fd2, not in the section, which reorders the instances,
-so the 20 mismatch seeds here are other draws than those of the schematic run.
+Run: `.ci/run` on a clean clone of commit 2a1d1c6 with an empty HOME, 2026-12-25, 12 min 49 s on 8
+cores. Its `signoff run signoff/biquad.toml` printed SIGNOFF PASS (43 of 43 items in 689 s of
+simulation, and the three planted faults caught); the stretch row of the fixed-code drift is missed
+as before and stands in the pending list.
+vddda23 is its layout, extracted with capacitance by signoff from `build/gds/vddda23.gds`; the other
+cells are schematics with the estimated wire loads of the top cell, and the control logic is its
+synthesised netlist of kit standard cells. The model row compares the model with the whole
+circuit's AC at the 32 codes, and the logic rows come from Icarus and from the stock flow, timed at
+slow and fast. The redrawn core and its larger DDA and sink-mirror units change the order of the
+devices, so the 20 mismatch seeds here are other draws than those of the schematic run.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | main_tt, main_all: LP and HP selectivity, two tones (func) | >= 20 dB | 27.1 | 26.8 | 26.8 |
-| f0_trimmed: f0 at the best code (trim) | 960 to 1040 Hz | 994.4 | 1007.2 | 1010.5 |
-| f0_trimmed_mismatch(_corners): 20 seeds (trim) | 960 to 1040 Hz | 985.9 to 1012.9 | 985.4 to 1013.9 | 986.3 to 1015.6 |
+| f0_trimmed: f0 at the best code (trim) | 960 to 1040 Hz | 992.5 | 1005.4 | 1008.4 |
+| f0_trimmed_mismatch(_corners): 20 seeds (trim) | 960 to 1040 Hz | 986.2 to 1015.5 | 985.1 to 1015.5 | 986.4 to 1014.9 |
 | q_nominal: Q at Q = 1, code 16 (ac) | 0.75 to 1.25 | 1.018 | 1.019 | 1.016 |
-| q_nominal_mismatch(_corners): 20 seeds (ac) | 0.75 to 1.25 | 0.958 to 1.102 | 0.955 to 1.110 | 0.963 to 1.090 |
-| q_vs_code: Q change over 32 codes (qsweep) | < 10% | 0.56 | 0.57 | 0.77 |
+| q_nominal_mismatch(_corners): 20 seeds (ac) | 0.75 to 1.25 | 0.989 to 1.114 | 0.988 to 1.123 | 0.989 to 1.101 |
+| q_vs_code: Q change over 32 codes (qsweep) | < 10% | 0.60 | 0.62 | 0.82 |
 | lp_gain_100hz (ac) | 0 +-0.5 dB | 0.046 | 0.048 | 0.038 |
-| thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.016 | 0.017 | 0.018 |
-| noise_tt, noise_stretch: LP, 100 Hz to 10 kHz (noise) | <= 300 (150) uVrms | 95.2 |  |  |
-| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.269 |  |  |
-| stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 65.5 | 66.6 | 64.2 |
-| startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 1.90 | 2.05 | 1.75 |
-| f0_code16: before the code is chosen (ac, stretch) | 800 to 1200 Hz | 964.5 | 948.5 | 951.6 |
-| noise_all_outputs: worst of LP, BP, HP, NOTCH (noise) | <= 300 uVrms | 185.9 |  |  |
-| notch_null (ac) | <= -20 dB | -30.5 | -30.5 | -30.3 |
-| notch_null_mismatch: 20 seeds (ac) | <= -20 dB | -41.7 to -20.6 | -43.6 to -20.3 | -43.4 to -21.0 |
-| notch_pass_low, notch_pass_high: NOTCH at 100 Hz and 10 kHz (ac) | +-1 dB | -0.05, -0.42 | -0.05, -0.40 | -0.06, -0.48 |
-| notch_pass_low_mismatch, notch_pass_high_mismatch: 20 seeds (ac) | +-1 dB | -0.31 to 0.44; -0.86 to -0.11 | -0.33 to 0.48; -0.88 to -0.06 | -0.30 to 0.37; -0.88 to -0.21 |
-| bp_peak: BP peak gain over Q (ac) | 0.9 to 1.1 | 0.993 | 0.994 | 0.992 |
-| q_ratios: Q codes against 21:15:10:6 (ac) | <= 5% | 1.87 | 1.63 | 1.76 |
-| lp_gain_1khz_large: 50 mV at 1 kHz below small signal (lp1k) | <= 0.5 dB | -0.06 | -0.04 | -0.08 |
-| thd_lp_1khz: 50 mV at 1 kHz (lp1k) | <= 2% | 0.083 | 0.084 | 0.085 |
-| ota_gmro: gm ro at z and zc (ota) | >= 100 | 32155 | 38520 | 12893 |
-| ota_copy_match: copy against main gm, 20 seeds (ota) | <= 5% | 0.24 to 4.48 | 0.25 to 4.82 | 0.23 to 4.01 |
-| dda_error: +-150 mV on z and on p (dda) | <= 1% | 0.25 | 0.48 | 0.24 |
+| thd_lp: 50 mV at 200 Hz (thd) | <= 2% | 0.017 | 0.017 | 0.019 |
+| noise_tt, noise_stretch: LP, 100 Hz to 10 kHz (noise) | <= 300 (150) uVrms | 94.2 |  |  |
+| supply_tt: code 16, Q = 1, from power-up (supply) | <= 3.3 uA | 2.267 |  |  |
+| stability: worst of four buffers and the OTA4 loop (stab) | >= 55 deg | 62.1 | 63.2 | 60.9 |
+| startup: outputs within 30 mV, supply within 5% (startup) | <= 5 ms | 0.155 | 0.184 | 0.122 |
+| f0_code16: before the code is chosen (ac, stretch) | 800 to 1200 Hz | 962.6 | 946.8 | 949.6 |
+| noise_all_outputs: worst of LP, BP, HP, NOTCH (noise) | <= 300 uVrms | 185.6 |  |  |
+| notch_null (ac) | <= -20 dB | -31.5 | -30.4 | -29.9 |
+| notch_null_mismatch: 20 seeds (ac) | <= -20 dB | -37.6 to -24.1 | -48.5 to -23.1 | -36.9 to -25.1 |
+| notch_pass_low, notch_pass_high: NOTCH at 100 Hz and 10 kHz (ac) | +-1 dB | -0.05, -0.38 | -0.05, -0.37 | -0.06, -0.44 |
+| notch_pass_low_mismatch, notch_pass_high_mismatch: 20 seeds (ac) | +-1 dB | -0.26 to 0.28; -0.67 to -0.11 | -0.28 to 0.32; -0.69 to -0.07 | -0.23 to 0.20; -0.69 to -0.22 |
+| bp_peak: BP peak gain over Q (ac) | 0.9 to 1.1 | 0.996 | 0.996 | 0.994 |
+| q_ratios: Q codes against 21:15:10:6 (ac) | <= 5% | 2.13 | 1.87 | 2.07 |
+| lp_gain_1khz_large: 50 mV at 1 kHz below small signal (lp1k) | <= 0.5 dB | -0.07 | -0.04 | -0.08 |
+| thd_lp_1khz: 50 mV at 1 kHz (lp1k) | <= 2% | 0.102 | 0.105 | 0.105 |
+| ota_gmro: gm ro at z and zc (ota) | >= 100 | 40166 | 50803 | 14092 |
+| ota_copy_match: copy against main gm, 20 seeds (ota) | <= 5% | 0.01 to 3.10 | 0.00 to 3.34 | 0.02 to 2.75 |
+| dda_error: +-150 mV on z and on p (dda) | <= 1% | 0.25 | 0.47 | 0.23 |
 | f0dac_dnl (f0dac) | <= 0.5 LSB | 0.001 | 0.001 | 0.001 |
 | qdac_ratio (qdac) | <= 2% | 0.34 | 0.12 | 0.62 |
 | qdac_diode_vds: smallest VDS/UT of a nA diode (qdac) | >= 4.6 | 8.5 | 11.8 | 5.5 |
 | bias_rx_span: worst VDS/UT margin, Rx at 0.68x and 1.33x (bias) | >= 0 | 8.74 | 8.88 | 4.24 |
-| model_f0: model f0 against the transistors, worst of 32 codes (model) | <= 5% | 0.21 | 0.36 | 0.72 |
+| agnd_rejection_100hz: AGND to the worst output, Q = 1 (reject) | <= -30 dB | -42.4 | -42.9 | -41.0 |
+| agnd_rejection_1khz: AGND to the worst output, Q = 1 (reject) | <= -20 dB | -23.6 | -24.4 | -22.8 |
+| vdd_rejection_1khz: vdd to the worst output, Q = 1 (reject) | <= -35 dB | -47.3 | -48.2 | -45.4 |
+| vdd_rejection_10khz: vdd to the worst output, Q = 1 (reject) | <= -25 dB | -31.9 | -32.6 | -30.7 |
+| model_f0: model f0 against the transistors, worst of 32 codes (model) | <= 5% | 0.22 | 0.37 | 0.74 |
 | logic_bench: failures of the testbench around the model (ctrl_tb) | 0 | 0 |  |  |
 | logic_reset: outputs unknown after reset (ctrl_tb) | 0 | 0 |  |  |
 | logic_route: routing, antenna and electrical violations (ctrl_flow) | 0 | 0 |  |  |
@@ -229,19 +245,20 @@ so the 20 mismatch seeds here are other draws than those of the schematic run.
 ![LP THD against input amplitude at tt, extracted core (Large-signal range)](doc/extracted/thd_vs_amplitude.png)
 
 `signoff run signoff/core.toml` in the same CI run passes (SIGNOFF PASS): DRC with no error in the
-kit's KLayout deck, LVS match by netgen (188 devices of the schematic, 97 once parallel units are
-merged, and 17 ports), 67,822 um2 of area and 4,497 fF of extracted wiring. Its own row, the worst
-phase margin of DDA2 and DDA3 in the extracted core into 2.3 pF and into 0.3 pF (bench core), reads
-81.7 degrees at worst (limit 70), and the planted layout fault is caught by LVS. The project's own
-rule script reads 11.1 um as the farthest reach of N+ from a substrate tie (LU.b, limit 20 um) and
-no short gap beside a wide line (`make rules`, same CI run).
+kit's KLayout deck, LVS match by netgen, 59,635 um2 of area and 6,145 fF of extracted wiring. Its own
+row, the worst phase margin of DDA2 and DDA3 in the extracted core into 2.3 pF and into 0.3 pF
+(bench core), reads 82.6 degrees at worst (limit 70), and the planted layout fault is caught by LVS
+and by the kit's KLayout LVS deck. In the same run `make klvs` reads a match for vddda23 in the kit's
+KLayout LVS deck, `make layout` reads 0.000 um as the worst centroid offset of a matched group, and
+the project's own rule script reads 11.1 um as the farthest reach of N+ from a substrate tie (LU.b,
+limit 20 um) and no short gap beside a wide line (`make rules`).
 
 ### Model and control logic
 
 The model (model/biquad_model.sv) takes its parameters from block runs at the corner of each run:
 the f0 DAC's base current and bit weights at each output, the OTA's gm per unit current and mirror
 delay, gm ro, the Q DAC ratios, C1, C2 and the loads of nodes x and y. Its f0 agrees with the whole
-circuit's AC within 0.21, 0.36 and 0.72% over the 32 codes at tt, slow and fast (row model_f0,
+circuit's AC within 0.22, 0.37 and 0.74% over the 32 codes at tt, slow and fast (row model_f0,
 extracted run), and its Q at Q = 1 within 0.4%. `make model` runs its testbench in Icarus and in
 Verilator, which print the same f0 and Q, measured from the time response, at codes 0, 16 and 31
 and every Q code. It refuses a bad parameter file (a decimal comma, a repeated or missing name, a
@@ -272,23 +289,22 @@ block's share includes the reference and the four DDA bias currents.
 
 | block | bias | f0dac | qdac | ota1 | ota4 | dda1, dda4 each | core and logic | total |
 |---|---|---|---|---|---|---|---|---|
-| nA | 402 | 515 | 265 | 78 | 78 | 196 | 541 | 2269 |
+| nA | 402 | 515 | 265 | 78 | 78 | 195 | 540 | 2267 |
 
-The noise bench prints each block's share of the output noise. At LP on the schematic (tt) OTA1
-gives 42.8, OTA2 42.7, OTA3 58.0 and DDA3 45.3 uVrms of the 95.3 uVrms total. With the extracted
-core, the core gives 85.0 and OTA1 42.7 uVrms of 95.2 uVrms. DDA3's own noise is above its 40 uVrms
-share of the noise budget, while the LP total stays under the stretch limit.
+The noise bench prints each block's share of the output noise. At LP on the schematic (tt, run of the
+Schematic table) OTA1 gives 42.4, OTA2 42.3, OTA3 57.6 and DDA3 45.2 uVrms of the 94.6 uVrms total.
+With the extracted core (run of the Extracted core table), the core gives 84.3 and OTA1 42.2 uVrms
+of 94.2 uVrms. DDA3's own noise is above its 40 uVrms share of the noise budget, while the LP total
+stays under the stretch limit.
 
 The plots are drawn by `tools/plot_response.py` from the ac, func and noise runs at tt of the run
-named above each table. On the schematic, the tones come from the func run with the control logic
-(files of commit 1fb9fd2), and the noise density from `signoff sim signoff/biquad.toml noise
---schematic --corner tt` on commit 8a3c2a1 (95.3 uVrms, as in the table). The THD against amplitude
-is a record with the extracted core alone (Large-signal range, in doc/).
+named above each table. The THD against amplitude is a record with the extracted core alone
+(Large-signal range, in doc/).
 
 The stretch row for the fixed-code drift is missed by design: with a fixed reference and weak-
 inversion pairs, f0 follows 1/UT, so the f0 code must be chosen again when the temperature changes.
-Code 16 chosen at 27 C gives 1054.1 Hz at 0 C and 849.0 Hz at 70 C with the extracted core
-(1060.9 and 854.4 Hz on the schematic). Every unmet or unbuilt item is listed in
+Code 16 chosen at 27 C gives 1052.1 Hz at 0 C and 847.3 Hz at 70 C with the extracted core, in the
+run of the Extracted core table. Every unmet or unbuilt item is listed in
 `signoff/pending`, which CI prints.
 
 ## Sign-off and tests
@@ -346,7 +362,7 @@ Icarus and in Verilator, and then `signoff run` on every configuration in `signo
 | flow/ | the stock-flow configuration, constraints and script of the control logic, with its timing at slow and fast |
 | benches/ | ngspice decks, one a bench, and the shared bench parts (section.sp, dut.sp with the static Q decode, dut_logic.sp with the control logic, sampler.sp) |
 | tools/ | measure.py (f0, Q, gain, THD, selectivity, settling), the generators make_dacs.py, make_vddda23.py, make_supply_branches.py and make_ctrl_netlist.py, model_bench.py, the table and plot scripts, crossings.toml and records.toml |
-| layout/ | one drawing script a drawn leaf (vddda23.py), the own rule script rules.py and the layout plot plot.py |
+| layout/ | one drawing script a drawn leaf (vddda23.py), the own rule script rules.py, the runner of the kit's KLayout LVS deck klvs.py and the layout plot plot.py |
 | tests/ | tests of the Python scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | biquad.toml and core.toml, the locked limits they include, and the pending list |
 | doc/ | datasheet, design review table, failure notes, crossings, code table, records, plots |
