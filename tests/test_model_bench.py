@@ -174,17 +174,33 @@ def test_missing_include_fails(tmp_path):
 
 # the 32 codes split over processes
 
+CODE_LOOP = "title\nvsup vdd 0 1.2\n.control\nforeach value {codes}\n  let code = $value\nend\n.endc\n.end\n"
+
+
 def test_code_groups_cover_every_code_once():
-    deck = "title\nvsup vdd 0 1.2\n.control\nlet code = 0\nwhile code < 32\n  let code = code + 1\nend\n.endc\n.end\n"
+    deck = CODE_LOOP.format(codes=" ".join(map(str, range(32))))
     groups = model_bench.code_groups(deck, 3)
     codes = []
-    for text in groups:
+    for first, text in enumerate(groups):
         assert text.count(".control\n") == 1 and text.endswith(".endc\n.end\n")
-        assert "while code" not in text
-        codes += [int(word) for word in text.split("foreach value ")[1].splitlines()[0].split()]
+        assert text.replace(text.split("foreach value ")[1].splitlines()[0], "") == deck.replace(
+            " ".join(map(str, range(32))), "")
+        group = [int(word) for word in text.split("foreach value ")[1].splitlines()[0].split()]
+        assert group == list(range(first, 32, 3))
+        codes += group
     assert sorted(codes) == list(range(32))
 
 
-def test_code_groups_need_a_control_section():
+def test_code_groups_the_deck_of_the_project():
+    groups = model_bench.code_groups(model_bench.CODE_DECK.read_text(), model_bench.CODE_GROUPS)
+    assert len(groups) == model_bench.CODE_GROUPS
+
+
+@pytest.mark.parametrize("deck", [
+    "title\nvsup vdd 0 1.2\n.end\n",
+    CODE_LOOP.format(codes=" ".join(map(str, range(31)))),
+    CODE_LOOP.format(codes="0 1") * 2,
+])
+def test_code_groups_need_one_loop_over_the_32_codes(deck):
     with pytest.raises(MeasureError):
-        model_bench.code_groups("title\nvsup vdd 0 1.2\n.end\n", 2)
+        model_bench.code_groups(deck, 2)

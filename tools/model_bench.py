@@ -116,32 +116,16 @@ def finish_spice(started):
     return text
 
 
-CODE_CONTROL = """.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-foreach value {codes}
-  let code = $value
-  let supply = @vsup[dc]
-{bits}  ac dec 100 100 10k
-  wrdata code{{$value}}.txt v(bp)
-end
-.endc
-"""
-
-
 def code_groups(deck_text, count):
-    """The 32-code deck split into count decks, each stepping through every count-th code. The code
-    sources are altered in place, since alterparam and reset would parse the netlist again for every
-    code; the two ways gave the same f0 within 5 ppm."""
-    start, end = deck_text.find(".control\n"), deck_text.find(".endc\n")
-    if deck_text.count(".control\n") != 1 or end < start:
-        raise MeasureError(f"{CODE_DECK.name}: no single control section to replace")
-    # a vector named vdd would meet the node of that name in the plot of the last sweep
-    bits = "".join(f"  let level = supply * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))\n"
-                   f"  alter vf{bit} dc = $&level\n" for bit in range(5))
-    return [deck_text[:start] + CODE_CONTROL.format(codes=" ".join(map(str, range(first, 32, count))), bits=bits)
-            + deck_text[end + len(".endc\n"):] for first in range(count)]
+    """The 32-code deck split into count decks, each stepping through every count-th code."""
+    lists = re.findall(r"(?m)^foreach value ([0-9 ]+)$", deck_text)
+    if len(lists) != 1:
+        raise MeasureError(f"{CODE_DECK.name}: no single foreach over the codes to split")
+    codes = lists[0].split()
+    if sorted(map(int, codes)) != list(range(32)):
+        raise MeasureError(f"{CODE_DECK.name}: its foreach does not step through the 32 codes")
+    return [deck_text.replace(f"foreach value {lists[0]}\n", f"foreach value {' '.join(codes[first::count])}\n")
+            for first in range(count)]
 
 
 def run_all(decks, slots):
