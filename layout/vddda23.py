@@ -26,6 +26,8 @@ atexit.register(shutil.rmtree, tempfile.tempdir, True)
 sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+from klvs import ViewError, read_cell, value  # noqa: E402
+
 TIES = ("ptap1", "ntap1")
 PCELL = {"sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV", "sg13_lv_pmos": "pmos"}
 LAYERS = {
@@ -118,29 +120,23 @@ QUIET = ["vss", "vdd", "vcn", "vcp"]
 
 
 def read_netlist(path, cell):
-    text = Path(path).read_text().replace("\n+", " ")
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text)
-    ports = body[1].split()
+    try:
+        ports, lines = read_cell(Path(path), cell)
+    except ViewError as error:
+        sys.exit(str(error))
     devices, ties = {}, []
-    for line in body[2].splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
+    for words in lines:
         values = dict(word.split("=") for word in words if "=" in word)
         nodes = [word for word in words[1:] if "=" not in word]
         name = words[0][1:]
         if nodes[-1] in TIES:
-            ties.append((nodes[-1], round(value_um(values["w"]), 2), round(value_um(values["l"]), 2)))
+            ties.append((nodes[-1], *(round(value(values[key], name) * 1e6, 2) for key in ("w", "l"))))
         elif nodes[-1] == "cap_cmim":
             devices[name] = {"model": "cap_cmim", "nets": nodes[:2], **values}
         else:
             drain, gate, source, body_net, model = nodes
             devices[name] = {"model": model, "d": drain, "g": gate, "s": source, "b": body_net, **values}
     return ports, devices, sorted(ties)
-
-
-def value_um(word):
-    return float(word.rstrip("u"))
 
 
 # arrays: a row is a string of tokens, a token is the ota or dda number and a role letter
