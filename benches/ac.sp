@@ -23,9 +23,11 @@ ac dec 100 10 100k
 wrdata ac.txt v(lp) v(bp) v(hp) v(notch)
 
 * each q code by its source values alone, so that the operating point starts from the last one;
-* after alterparam and reset it was lost in one mismatch sample at q = 3
+* after alterparam and reset it was lost in one mismatch sample at q = 3. The all-pass is on from
+* here, so its output is read at every q code; its path adds only gate load to bp and notch
 let supply = @vsup[dc]
 set supply = $&supply
+alter @vapon[dc] = $&supply
 foreach setting 0 1 2 3
   let high = floor($setting / 2) * $supply
   let low = ($setting - 2 * floor($setting / 2)) * $supply
@@ -33,7 +35,7 @@ foreach setting 0 1 2 3
   alter @vq0[dc] = $&low
   ac dec 100 10 100k
   set file = ac_q{$setting}.txt
-  wrdata $file v(bp)
+  wrdata $file v(bp) v(ap)
 end
 .endc
 .end

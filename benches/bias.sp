@@ -22,7 +22,7 @@ rrefpar refs 0 10g
 rrefser refx refs 100k
 vsref iref refx 0
 
-xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd vss bias
+xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 vss vss vdd vss bias
 
 * dda bias diodes
 vs1 ib1 d1 0

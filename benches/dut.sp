@@ -2,7 +2,7 @@
 .include section.sp
 .include ../cells/qdec.sp
 
-.param code=16 qcode=1 tcode=20u preset=0
+.param code=16 qcode=1 tcode=20u preset=0 powerdown=0 allpass=0
 .param f4bit={floor(code/16)}
 .param f3bit={floor(code/8)-2*floor(code/16)}
 .param f2bit={floor(code/4)-2*floor(code/8)}
@@ -28,3 +28,9 @@ rf1 f1s f1 1k
 rf0 f0s f0 1k
 rq1 q1s q1 1k
 rq0 q0s q0 1k
+
+* modes, static; the control logic holds the all-pass off in power-down
+vpd pds 0 dc {vdd*powerdown}
+vapon aps 0 dc {vdd*allpass*(1-powerdown)}
+rpd pds pd 1k
+rapon aps ap_on 1k

@@ -18,7 +18,7 @@ vss vss 0 0
 iiref refs 0 {iref}
 rrefpar refs 0 10g
 rrefser iref refs 100k
-xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd vss bias
+xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 vss vss vdd vss bias
 xl1 ib1 ib1 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xl2 ib2 ib2 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xl3 ib3 ib3 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -36,7 +36,7 @@ rb2 s2 b2 1k
 rb1 s1 b1 1k
 rb0 s0 b0 1k
 
-xdac b4 b3 b2 b1 b0 vbn vcn vdac vss iout2 iout3 iout4 ioutq f0dac
+xdac b4 b3 b2 b1 b0 vss vbn vcn vdac vss iout2 iout3 iout4 iout6 ioutq f0dac
 
 * tail diodes of the otas and the qdac input
 vs2 iout2 d2 0
@@ -48,6 +48,9 @@ xd2 d2 d2 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58
 xd3 d3 d3 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xd4 d4 d4 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xdq dq dq vss vss sg13_hv_nmos w=8u l=5u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
+
+* all-pass output, off here; its node is held by a diode
+xd6 iout6 iout6 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ vdd vdd 0 {vdd}
 iiref refs 0 {iref}
 rrefpar refs 0 10g
 rrefser iref refs 100k
-xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd 0 bias
+xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 0 0 vdd 0 bias
 
 * dda bias currents into their own diodes
 xl1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -39,20 +39,24 @@ rb3 s3 b3 1k
 rb2 s2 b2 1k
 rb1 s1 b1 1k
 rb0 s0 b0 1k
-xdac b4 b3 b2 b1 b0 vbn vcn vdd 0 iout2 iout3 iout4 ioutq f0dac
+xdac b4 b3 b2 b1 b0 0 vbn vcn vdd 0 iout2 iout3 iout4 iout6 ioutq f0dac
 
 * q thermometer: q = 0 turns on all three legs, q = 3 none
 vt1 t1 0 {vdd*(qcode<3)}
 vt2 t2 0 {vdd*(qcode<2)}
 vt3 t3 0 {vdd*(qcode<1)}
 vsq ioutq iq 0
-xqdac iq t1 t2 t3 vcn vdd 0 iout1 qdac
+xqdac iq t1 t2 t3 vcn vdd 0 iout1 iout5 qdac
 
 * each dac output into the tail of its own ota, as in the filter
 vs1 iout1 itail1 0
 vs2 iout2 itail2 0
 vs3 iout3 itail3 0
 vs4 iout4 itail4 0
+
+* all-pass outputs, held by diodes
+xd5 iout5 iout5 0 0 sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xd6 iout6 iout6 0 0 sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * differential input about agnd, outputs held at agnd
 vcommon common 0 {vagnd}

@@ -18,7 +18,7 @@ vss vss 0 0
 iiref refs 0 {iref}
 rrefpar refs 0 10g
 rrefser iref refs 100k
-xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd vss bias
+xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 vss vss vdd vss bias
 xl1 ib1 ib1 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xl2 ib2 ib2 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xl3 ib3 ib3 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -30,10 +30,11 @@ vb3 b3 0 0
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
-xdac b4 b3 b2 b1 b0 vbn vcn vdd vss iout2 iout3 iout4 ioutq f0dac
+xdac b4 b3 b2 b1 b0 vss vbn vcn vdd vss iout2 iout3 iout4 iout6 ioutq f0dac
 xd2 iout2 iout2 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xd3 iout3 iout3 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xd4 iout4 iout4 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xd6 iout6 iout6 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * thermometer levels, qstep 0 to 3 gives k = 6, 10, 15, 21
 vt1 t1 0 {vdd*min(qstep, 1)}
@@ -41,11 +42,14 @@ vt2 t2 0 {vdd*max(min(qstep-1, 1), 0)}
 vt3 t3 0 {vdd*max(qstep-2, 0)}
 
 vsin ioutq iin 0
-xq iin t1 t2 t3 vcn vdd vss iout1 qdac
+xq iin t1 t2 t3 vcn vdd vss iout1 iout5 qdac
 
 * tail diode of ota1
 vs1 iout1 d1 0
 xd1 d1 d1 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* tail diodes of the all-pass path
+xd5 iout5 iout5 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * thermal voltage at the run temperature
 but ut 0 v=8.617e-5*(temper+273.15)

@@ -1,6 +1,6 @@
 * written by tools/make_dacs.py; edit that
 
-.subckt qdac iin t1 t2 t3 vcn vdd vss iout1
+.subckt qdac iin t1 t2 t3 vcn vdd vss iout1 iout5
 
 * complements, thick oxide so that the static leakage is in fA
 xip_t1 t1_n t1 vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -105,5 +105,8 @@ xms_1 sum sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps
 xms_2 sum sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xms_3 sum sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xm_1 iout1 sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* the all-pass path's damping ota runs whenever the section runs: with its tail cut too, the
+* off path left so many floating nodes that the dc solver fell into an unsettled all-off state
+xm_5 iout5 sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 .ends qdac

@@ -40,10 +40,18 @@ def steered(tag, control, count, gate):
     return lines + units(tag, count, f"c{tag}", gate)
 
 
+def all_pass_output(output, gate, width):
+    """One more output copy for the all-pass path, passed only while ap_on is high."""
+    tag = output[4:]
+    return ["* all-pass copy; the thick-oxide switch in series leaks fA with ap_on low",
+            device(f"xm_{tag}", f"a{tag}", gate, "vdd", "vdd", LVP, width, 20),
+            device(f"xsa_{tag}", output, "ap_on_n", f"a{tag}", "vdd", HVP, 1, 1)]
+
+
 def f0dac():
     bits = ["b4", "b3", "b2", "b1", "b0"]
-    lines = [HEADER, "", ".subckt f0dac b4 b3 b2 b1 b0 vbn vcn vdd vss iout2 iout3 iout4 ioutq", ""]
-    lines += complements(bits) + [""]
+    lines = [HEADER, "", ".subckt f0dac b4 b3 b2 b1 b0 ap_on vbn vcn vdd vss iout2 iout3 iout4 iout6 ioutq", ""]
+    lines += complements(bits + ["ap_on"]) + [""]
     lines += ["* sixteen units always on; a unit is a 5 na hv sink, since lv leaks na at 70 c,",
               "* under a cascode that holds its vds whatever the switch does"]
     lines += units("16", 16, "sum", "vbn") + [""]
@@ -55,12 +63,12 @@ def f0dac():
     lines += [device(f"xms_{index}", "sum", "sum", "vdd", "vdd", LVP, 8, 20) for index in range(4)]
     lines += [device(f"xm_{output}", f"iout{output}", "sum", "vdd", "vdd", LVP, 8, 20) for output in (2, 3, 4)]
     lines += [device(f"xmq_{index}", "ioutq", "sum", "vdd", "vdd", LVP, 8, 20) for index in range(4)]
-    lines += ["", ".ends f0dac"]
+    lines += [""] + all_pass_output("iout6", "sum", 8) + ["", ".ends f0dac"]
     return lines
 
 
 def qdac():
-    lines = [HEADER, "", ".subckt qdac iin t1 t2 t3 vcn vdd vss iout1", ""]
+    lines = [HEADER, "", ".subckt qdac iin t1 t2 t3 vcn vdd vss iout1 iout5", ""]
     lines += complements(["t1", "t2", "t3"]) + [""]
     lines += ["* input diode, fifteen hv units of 10.7 na at code 16; the cascodes give them the vds of the copies"]
     lines += units("i", 15, "iin", "iin") + [""]
@@ -72,6 +80,9 @@ def qdac():
     lines += ["* divide by four at the output, long l for output resistance and leakage"]
     lines += [device(f"xms_{index}", "sum", "sum", "vdd", "vdd", LVP, 2, 20) for index in range(4)]
     lines.append(device("xm_1", "iout1", "sum", "vdd", "vdd", LVP, 2, 20))
+    lines += ["* the all-pass path's damping ota runs whenever the section runs: with its tail cut too, the",
+              "* off path left so many floating nodes that the dc solver fell into an unsettled all-off state"]
+    lines.append(device("xm_5", "iout5", "sum", "vdd", "vdd", LVP, 2, 20))
     lines += ["", ".ends qdac"]
     return lines
 
