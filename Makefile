@@ -86,7 +86,7 @@ model:
 	build/model/verilator/model_tb +params=$(MODEL_PARAMS) > build/model/verilator.log
 	grep '^model ' build/model/icarus.log > build/model/icarus.txt
 	grep '^model ' build/model/verilator.log > build/model/verilator.txt
-	test $$(wc -l < build/model/icarus.txt) -eq 12
+	test $$(wc -l < build/model/icarus.txt) -eq 33
 	diff build/model/icarus.txt build/model/verilator.txt
 	@for params in tests/cases/model_params_bad_*.txt; do \
 	  vvp -n build/model/model_tb.vvp +params=$$params > build/model/bad_icarus.log 2>&1 && { echo "$$params: Icarus ran"; exit 1; }; \

@@ -6,8 +6,8 @@ create_clock -name wr -period 20 [get_ports wr]
 # host side
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# The host sets the codes at least 5 ns ahead of the rising edge of wr and holds them 1 ns after it.
-set codes [get_ports {f0_code[*] q_code[*]}]
+# The host sets the codes and mode bits at least 5 ns ahead of the rising edge of wr and holds them 1 ns after it.
+set codes [get_ports {f0_code[*] q_code[*] power_down all_pass}]
 set_input_delay -clock wr -max 15 $codes
 set_input_delay -clock wr -min 1 $codes
 

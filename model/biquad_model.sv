@@ -9,12 +9,15 @@ module biquad_model #(
   input  real        vin,
   input  logic [4:0] f,
   input  logic [3:1] t,
+  input  logic       pd,
+  input  logic       ap_on,
   // an unconnected temperature reads below absolute zero and stops the model, where 0 would pass
   input  real        temp_c = -1000.0,
   output real        lp,
   output real        bp,
   output real        hp,
   output real        notch,
+  output real        ap,
   output real        f0_hz,
   output real        q
 );
@@ -303,8 +306,7 @@ module biquad_model #(
   real        x, y, vin_last, loop_temp_c;
   logic [4:0] loop_f;
   logic [3:1] loop_t;
-  logic [4:0] unknown_f;
-  logic [3:1] unknown_t;
+  logic [9:0] unknown_code;
   bit         unknown, loop_ready;
 
   initial begin
@@ -317,6 +319,7 @@ module biquad_model #(
     bp = 0;
     hp = 0;
     notch = 0;
+    ap = 0;
     f0_hz = 0;
     q = 0;
   end
@@ -324,13 +327,13 @@ module biquad_model #(
   always #(STEP_NS) begin
     real h, p11, p12, p21, p22, r1, r2, determinant;
     if (temp_c <= -KELVIN) $fatal(1, "biquad_model: temp_c reads %g C; is the port connected?", temp_c);
-    if ($isunknown(f) || $isunknown(t)) begin
+    if ($isunknown(f) || $isunknown(t) || $isunknown(pd) || $isunknown(ap_on)) begin
       // warn on each new unknown code, not on each step
-      if (!unknown || f !== unknown_f || t !== unknown_t)
-        $warning("biquad_model: unknown code f %b t %b at %t; the outputs hold", f, t, $realtime);
+      if (!unknown || {f, t, pd, ap_on} !== unknown_code)
+        $warning("biquad_model: unknown code f %b t %b pd %b ap_on %b at %t; the outputs hold", f, t, pd, ap_on,
+                 $realtime);
       unknown = 1;
-      unknown_f = f;
-      unknown_t = t;
+      unknown_code = {f, t, pd, ap_on};
     end else begin
       unknown = 0;
       if (!loop_ready || f !== loop_f || t !== loop_t || temp_c != loop_temp_c) begin
@@ -340,22 +343,39 @@ module biquad_model #(
         loop_temp_c = temp_c;
         loop_ready = 1;
       end
-      h = STEP_NS * 1e-9;
-      p11 = 1 - h / 2 * a11;
-      p12 = -h / 2 * a12;
-      p21 = -h / 2 * a21;
-      p22 = 1 - h / 2 * a22;
-      r1 = x + h / 2 * (a11 * x + a12 * y + b1 * (vin_last + vin));
-      r2 = y + h / 2 * (a21 * x + a22 * y + b2 * (vin_last + vin));
-      determinant = p11 * p22 - p12 * p21;
-      x = (r1 * p22 - p12 * r2) / determinant;
-      y = (p11 * r2 - p21 * r1) / determinant;
 
-      // buffered outputs; hp is the current into the gm load ota4
-      bp = x;
-      lp = y;
-      hp = (g2 * (vin - y) - g1 * x) / g4;
-      notch = hp + lp;
+      // Power-down holds both states at agnd, where a power-up starts them. The wake-up of the
+      // bias, a fraction of a millisecond on the transistors, is not modelled.
+      if (pd) begin
+        x = 0;
+        y = 0;
+      end else begin
+        h = STEP_NS * 1e-9;
+        p11 = 1 - h / 2 * a11;
+        p12 = -h / 2 * a12;
+        p21 = -h / 2 * a21;
+        p22 = 1 - h / 2 * a22;
+        r1 = x + h / 2 * (a11 * x + a12 * y + b1 * (vin_last + vin));
+        r2 = y + h / 2 * (a21 * x + a22 * y + b2 * (vin_last + vin));
+        determinant = p11 * p22 - p12 * p21;
+        x = (r1 * p22 - p12 * r2) / determinant;
+        y = (p11 * r2 - p21 * r1) / determinant;
+      end
+
+      // buffered outputs, parked at agnd in power-down; hp is the current into the gm load ota4,
+      // and ap takes off a copy of ota1's current into a second gm load, which is bp / q
+      if (pd) begin
+        bp = 0;
+        lp = 0;
+        hp = 0;
+        notch = 0;
+      end else begin
+        bp = x;
+        lp = y;
+        hp = (g2 * (vin - y) - g1 * x) / g4;
+        notch = hp + lp;
+      end
+      ap = ap_on && !pd ? notch - g1 * x / g4 : 0;
     end
     vin_last = vin;
   end

@@ -5,8 +5,10 @@ module ctrl_reset_tb;
   logic       wr, rst_n;
   logic [4:0] f0_code;
   logic [1:0] q_code;
+  logic       power_down, all_pass;
   logic [4:0] f;
   logic [3:1] t;
+  logic       pd, ap_on;
 
   biquad_ctrl dut (.*);
 
@@ -23,6 +25,14 @@ module ctrl_reset_tb;
         unknown++;
         $display("unknown: t[%0d] %s", i, when);
       end
+    if ($isunknown(pd)) begin
+      unknown++;
+      $display("unknown: pd %s", when);
+    end
+    if ($isunknown(ap_on)) begin
+      unknown++;
+      $display("unknown: ap_on %s", when);
+    end
   endtask
 
   initial begin
@@ -31,6 +41,8 @@ module ctrl_reset_tb;
     rst_n = 1'bx;
     f0_code = 'x;
     q_code = 'x;
+    power_down = 1'bx;
+    all_pass = 1'bx;
     #10 rst_n = 0;
     #10 count_unknown("with reset asserted");
 

@@ -59,7 +59,7 @@ def test_good_parameter_file_runs(binary):
 def test_each_unknown_code_warns(binary):
     done = run(binary, f"+params={cases / 'model_params_tt.txt'}", "+unknown")
     assert done.returncode == 0
-    assert (done.stdout + done.stderr).count("unknown code") == 4
+    assert (done.stdout + done.stderr).count("unknown code") == 6
 
 
 def test_unconnected_temperature_stops_the_model(tmp_path):
