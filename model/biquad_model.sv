@@ -25,6 +25,10 @@ module biquad_model #(
   localparam real PI = 3.14159265358979;
   localparam real KELVIN = 273.15;
 
+  // the temperature range of the kit's characterised libraries
+  localparam real TEMP_LOW_C = -40.0;
+  localparam real TEMP_HIGH_C = 125.0;
+
   // parameters of one corner
   real dac_base [2:4];
   real dac_bit [2:4][0:4];
@@ -38,35 +42,46 @@ module biquad_model #(
   localparam int COUNT = 33;
   string names [0:COUNT-1];
   real   values [0:COUNT-1];
+  string texts [0:COUNT-1];
   int    lines [0:COUNT-1];
   string path;
   int    errors;
   int    named;
 
-  function automatic void add_name(string name);
+  // Each value must lie in the range that the section can hold at every corner and crossing, so
+  // that a value in the wrong unit (24 for 24 pF) or an overflow (1e400) is refused by name.
+  real   lows [0:COUNT-1];
+  real   highs [0:COUNT-1];
+  string units [0:COUNT-1];
+
+  function automatic void add_name(string name, real low, real high, string unit);
     names[named] = name;
+    lows[named] = low;
+    highs[named] = high;
+    units[named] = unit;
     named += 1;
   endfunction
 
   function automatic void list_names();
     named = 0;
-    add_name("temp_c");
+    add_name("temp_c", TEMP_LOW_C, TEMP_HIGH_C, "C");
     for (int output_number = 2; output_number <= 4; output_number++) begin
-      add_name($sformatf("dac%0d_base_a", output_number));
+      add_name($sformatf("dac%0d_base_a", output_number), 0.1e-9, 1e-6, "A");
       for (int bit_number = 0; bit_number <= 4; bit_number++)
-        add_name($sformatf("dac%0d_bit%0d_a", output_number, bit_number));
+        add_name($sformatf("dac%0d_bit%0d_a", output_number, bit_number), 0.1e-9, 1e-6, "A");
     end
-    add_name("ota_ref_a");
-    add_name("ota_gm_per_a");
-    add_name("ota_gm_per_a_slope");
-    add_name("ota_delay_s");
-    add_name("ota_delay_exponent");
-    add_name("ota_gmro");
-    for (int code = 0; code <= 3; code++) add_name($sformatf("qdac_ratio%0d", code));
-    add_name("c1_f");
-    add_name("c2_f");
-    add_name("cload_x_f");
-    add_name("cload_y_f");
+    add_name("ota_ref_a", 0.1e-9, 1e-6, "A");
+    // weak inversion holds gm / I below 1 / UT, 50 /V at -40 C
+    add_name("ota_gm_per_a", 0.1, 50.0, "/V");
+    add_name("ota_gm_per_a_slope", -1e8, 1e8, "/V/A");
+    add_name("ota_delay_s", 0.0, 10e-6, "s");
+    add_name("ota_delay_exponent", -3.0, 1.0, "");
+    add_name("ota_gmro", 10.0, 1e7, "");
+    for (int code = 0; code <= 3; code++) add_name($sformatf("qdac_ratio%0d", code), 0.05, 5.0, "");
+    add_name("c1_f", 1e-12, 100e-12, "F");
+    add_name("c2_f", 1e-12, 100e-12, "F");
+    add_name("cload_x_f", 0.0, 10e-12, "F");
+    add_name("cload_y_f", 0.0, 10e-12, "F");
   endfunction
 
   function automatic int index_of(string name);
@@ -146,9 +161,19 @@ module biquad_model #(
     end
   endfunction
 
+  // position of the first byte outside printable ascii, or -1
+  function automatic int unprintable(string text);
+    for (int position = 0; position < text.len(); position++)
+      if (text[position] < 8'd33 || text[position] > 8'd126) return position;
+    return -1;
+  endfunction
+
   function automatic void read_line(string line, int line_number);
     string name, number, what;
     int index;
+    // an editor's byte order mark ahead of the first name is dropped
+    if (line_number == 1 && line.len() >= 3 && line[0] == 8'hef && line[1] == 8'hbb && line[2] == 8'hbf)
+      line = line.substr(3, line.len() - 1);
     split(line);
     if (word_count == 0) return;
     name = words[0];
@@ -158,31 +183,30 @@ module biquad_model #(
     what = "";
     if (word_count == 1) what = $sformatf("%s has no value", name);
     else if (word_count > 2) what = $sformatf("%s: more than a value", name);
+    else if (index < 0 && unprintable(name) >= 0)
+      what = $sformatf("a name holds byte 0x%h at column %0d, which is not printable", name[unprintable(name)],
+                       unprintable(name) + 1);
     else if (index < 0) what = $sformatf("unknown parameter %s", name);
     else if (!is_number(number)) what = $sformatf("%s: '%s' is not a number", name, number);
     else if (lines[index] != 0) what = $sformatf("%s given again, first on line %0d", name, lines[index]);
     if (what != "") reject(line_number, what);
     else begin
       values[index] = number.atoreal();
+      texts[index] = number;
       lines[index] = line_number;
     end
   endfunction
 
-  // each value in its physical range; a q dac leg adds current, so the ratios fall with the code
+  // each value in its range, quoted as written; a q dac leg adds current, so the ratios fall with the code
   function automatic void check_values();
     for (int index = 0; index < COUNT; index++) begin
-      string name;
-      real value;
-      name = names[index];
-      value = values[index];
-      if (lines[index] == 0) reject(0, $sformatf("no %s", name));
-      else if (name == "temp_c" && value <= -KELVIN)
-        reject(lines[index], $sformatf("temp_c %g is below absolute zero", value));
-      else if ((name.substr(0, 2) == "dac" || name == "ota_ref_a" || name == "ota_gm_per_a" || name == "ota_gmro"
-                || name.substr(0, 9) == "qdac_ratio" || name == "c1_f" || name == "c2_f") && value <= 0)
-        reject(lines[index], $sformatf("%s %g is not positive", name, value));
-      else if ((name == "ota_delay_s" || name == "cload_x_f" || name == "cload_y_f") && value < 0)
-        reject(lines[index], $sformatf("%s %g is negative", name, value));
+      string span;
+      // Icarus prints an empty string as a space, so the unit is joined on only where there is one
+      span = $sformatf("%g to %g", lows[index], highs[index]);
+      if (units[index] != "") span = {span, " ", units[index]};
+      if (lines[index] == 0) reject(0, $sformatf("no %s", names[index]));
+      else if (!(values[index] >= lows[index] && values[index] <= highs[index]))
+        reject(lines[index], $sformatf("%s %s is outside %s", names[index], texts[index], span));
     end
     for (int code = 1; code <= 3; code++) begin
       int index;
@@ -299,7 +323,8 @@ module biquad_model #(
     f0_hz = $sqrt(c0th / c2nd) / (2 * PI);
     q = $sqrt(c0th * c2nd) / c1st;
     if (!(finite(f0_hz) && finite(q) && f0_hz > 0 && q > 0))
-      $fatal(1, "biquad_model: no stable pole pair at f %b t %b and %g C (f0 %g Hz, Q %g)", f, t, temp_c, f0_hz, q);
+      $fatal(1, "biquad_model: %s: no stable pole pair at f %b t %b and %g C (f0 %g Hz, Q %g)", path, f, t, temp_c,
+             f0_hz, q);
   endtask
 
   // trapezoidal steps: (1 - h a / 2) s[n+1] = (1 + h a / 2) s[n] + h b (vin[n] + vin[n+1]) / 2
@@ -326,7 +351,9 @@ module biquad_model #(
 
   always #(STEP_NS) begin
     real h, p11, p12, p21, p22, r1, r2, determinant;
-    if (temp_c <= -KELVIN) $fatal(1, "biquad_model: temp_c reads %g C; is the port connected?", temp_c);
+    if (!(temp_c >= TEMP_LOW_C && temp_c <= TEMP_HIGH_C))
+      $fatal(1, "biquad_model: temp_c reads %g C, outside %g to %g C; is the port connected?", temp_c, TEMP_LOW_C,
+             TEMP_HIGH_C);
     if ($isunknown(f) || $isunknown(t) || $isunknown(pd) || $isunknown(ap_on)) begin
       // warn on each new unknown code, not on each step
       if (!unknown || {f, t, pd, ap_on} !== unknown_code)
