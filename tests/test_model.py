@@ -23,6 +23,7 @@ BAD_FILES = {
     "model_params_bad_c1_pf.txt": "line 31: c1_f 24.0236 is outside 1e-12 to 1e-10 F",
     "model_params_bad_c1_ff.txt": "line 31: c1_f 24023.6 is outside 1e-12 to 1e-10 F",
     "model_params_bad_c1_tiny.txt": "line 31: c1_f 4e-320 is outside 1e-12 to 1e-10 F",
+    "model_params_bad_c1_huge.txt": "line 31: c1_f 1e400 is outside 1e-12 to 1e-10 F",
     "model_params_bad_temp_hot.txt": "line 2: temp_c 5000 is outside -40 to 125 C",
     "model_params_bad_temp_huge.txt": "line 2: temp_c 1e400 is outside -40 to 125 C",
     "model_params_bad_cload_huge.txt": "line 33: cload_x_f 1e400 is outside 0 to 1e-11 F",
