@@ -284,3 +284,92 @@ def test_ripple_table_missing_or_garbled_fails(tmp_path, capsys, name):
     shutil.copy(cases / "garbled_ac.txt", tmp_path / name)
     assert measure.main(["reject", str(tmp_path)]) == 1
     assert "measure failed" in capsys.readouterr().out
+
+
+# all-pass output
+
+def test_all_pass_of_analytic_biquad():
+    freq, ap = response("biquad_800_q2p5.txt", "ap")
+    gain_err, phase_err = measure.all_pass(freq, ap, 800)
+    assert gain_err < 0.01
+    assert phase_err < 0.5
+
+
+def test_all_pass_formed_with_the_wrong_sign_or_gain_shows():
+    freq, notch = response("biquad_1k_q1.txt", "notch")
+    _, bp = response("biquad_1k_q1.txt", "bp")
+    # notch + bp/q has its phase turned by 180 degrees at f0, notch - 2 bp/q has twice the gain there (6 dB)
+    gain_err, phase_err = measure.all_pass(freq, notch + bp, 1000)
+    assert phase_err > 170
+    gain_err, _ = measure.all_pass(freq, notch - 2 * bp, 1000)
+    assert gain_err > 5
+
+
+def test_q_codes_give_all_pass_figures(tmp_path):
+    for code, k in enumerate((21, 15, 10, 6)):
+        shutil.copy(cases / ("biquad_1k_q1.txt" if k == 15 else "biquad_800_q2p5.txt"), tmp_path / f"ac_q{code}.txt")
+    figures = measure.q_codes(tmp_path)
+    assert figures["ap_gain_err_db"] < 0.01
+    assert figures["ap_gain_q1_err_db"] < 0.01
+    assert figures["ap_phase_err_deg"] < 0.5
+
+
+def test_all_pass_band_outside_sweep_fails():
+    freq, ap = response("biquad_1k_q1.txt", "ap")
+    with pytest.raises(measure.MeasureError):
+        measure.all_pass(freq[freq > 200], ap[freq > 200], 1000)
+
+
+# power-down and wake-up
+
+def write_wake(folder, wake_tau=2e-4, leak=5e-9, logic=3e-9, stop=11.5e-3, points=23001):
+    time = np.linspace(0, stop, points)
+    awake = time >= 1e-3
+    decay = np.where(awake, np.exp(-(time - 1e-3) / wake_tau), 1.0)
+    tones = np.where(time >= 4e-3, 1.0, 0.0)
+    low = 0.6 + tones * (0.025 * np.sin(2 * np.pi * 200 * time) + 0.025 * 0.05 * np.sin(2 * np.pi * 5000 * time))
+    high = 0.6 + tones * (0.025 * 0.05 * np.sin(2 * np.pi * 200 * time) + 0.025 * np.sin(2 * np.pi * 5000 * time))
+    idd = np.where(awake, 2.7e-6 * (1 - decay), 0.0) + leak + logic + 50e-9
+    columns = {"v(lp)": low - 0.3 * decay * awake, "v(bp)": np.full_like(time, 0.6), "v(hp)": high,
+               "v(notch)": np.full_like(time, 0.6), "v(ap)": np.full_like(time, 0.6),
+               "idd": idd, "logic": np.full_like(time, logic), "reference": np.full_like(time, 50e-9)}
+    rows = [" ".join(["time", *columns])]
+    rows += [" ".join(f"{value:.9e}" for value in (t, *(column[index] for column in columns.values())))
+             for index, t in enumerate(time)]
+    (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_wake_figures_known(tmp_path, capsys):
+    write_wake(tmp_path)
+    assert measure.main(["wake", str(tmp_path)]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["pd_na"] == pytest.approx(5.0, rel=1e-3)
+    assert printed["logic_pd_na"] == pytest.approx(3.0, rel=1e-3)
+    # the supply reaches 5% after tau ln 20 = 0.599 ms, lp its 30 mV after tau ln 10 = 0.461 ms
+    assert printed["wake_ms"] == pytest.approx(0.599, abs=0.005)
+    assert printed["idd_ap_ua"] == pytest.approx(2.758, rel=1e-3)
+    assert printed["sel_db"] == pytest.approx(26.0, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [(1e-4, 3e-4), (3e-4, 1e-4)])
+def test_wake_takes_the_slower_of_output_and_supply(tmp_path, capsys, order):
+    output_tau, supply_tau = order
+    write_wake(tmp_path, wake_tau=output_tau)
+    table = measure.read_table(tmp_path / "wake.txt")
+    time = measure.column(table, "time")
+    awake = time >= 1e-3
+    table["idd"] = np.where(awake, 2.7e-6 * (1 - np.exp(-(time - 1e-3) / supply_tau)), 0.0) + 58e-9
+    figures = measure.wake_figures(table, (0.8e-3, 0.95e-3), 1.0e-3, 4.0e-3, 6.5e-3, 11.5e-3)
+    slower = max(output_tau * math.log(0.3 / 0.03), supply_tau * math.log(20))
+    assert figures["wake_ms"] == pytest.approx(1e3 * slower, rel=0.02)
+
+
+def test_wake_cut_short_or_garbled_fails(tmp_path, capsys):
+    write_wake(tmp_path, stop=9e-3, points=18001)
+    assert measure.main(["wake", str(tmp_path)]) == 1
+    write_wake(tmp_path)
+    text = (tmp_path / "wake.txt").read_text().splitlines()
+    (tmp_path / "wake.txt").write_text("\n".join(text[:500] + [text[500].replace("e", "x", 2)] + text[501:]) + "\n")
+    assert measure.main(["wake", str(tmp_path)]) == 1
+    (tmp_path / "wake.txt").unlink()
+    assert measure.main(["wake", str(tmp_path)]) == 1

@@ -176,6 +176,34 @@ def selectivity_db(low_pass, high_pass):
     return min(ratios)
 
 
+def window(time, start, stop):
+    """Mask of the samples from start to stop; a window that the run does not cover fails."""
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    return (time >= start) & (time <= stop)
+
+
+def wake_figures(table, asleep, woken, quiet, tones, tone_stop):
+    """Power-down current beyond the logic and the reference over asleep (start, stop), the time from
+    the wake-up write woken until every output is within 30 mV and the supply within 5% of its value
+    at the end of the quiet window, the supply there, and the selectivity over tones to tone_stop."""
+    time = column(table, "time")
+    idd, logic, reference = column(table, "idd"), column(table, "logic"), column(table, "reference")
+    sleep = window(time, *asleep)
+    awake = window(time, woken, quiet)
+    times = [settle_time(time[awake], column(table, f"v({out})")[awake], 0.030) for out in OUTPUTS + ("ap",)]
+    times.append(settle_time(time[awake], idd[awake], 0.05, relative=True))
+    final = window(time, quiet - 0.05 * (quiet - woken), quiet)
+    amplitude = {(out, f): tone(time, column(table, f"v({out})"), f, tones, tone_stop)
+                 for out in ("lp", "hp") for f in (200.0, 5000.0)}
+    return {"pd_na": 1e9 * float(np.mean((idd - logic - reference)[sleep])),
+            "logic_pd_na": 1e9 * float(np.mean(logic[sleep])),
+            "wake_ms": 1e3 * (max(times) - woken),
+            "idd_ap_ua": 1e6 * float(np.mean(idd[final])),
+            "sel_db": selectivity_db((amplitude["lp", 200.0], amplitude["lp", 5000.0]),
+                                     (amplitude["hp", 5000.0], amplitude["hp", 200.0]))}
+
+
 def settle_time(time, signal, tolerance, relative=False, tail=0.05):
     """Last time the signal lies outside tolerance of its final value (mean of the last tail of the run)."""
     final_window = time >= time[-1] - tail * (time[-1] - time[0])
@@ -217,17 +245,38 @@ def ac_figures(folder, table="ac.txt"):
     }
 
 
+def all_pass(freq, response, f0, low=100.0, high=10e3):
+    """Largest gain distance from 0 dB over low to high, and the phase distance from -180 degrees at f0."""
+    band = (freq >= low) & (freq <= high)
+    if not np.any(band) or freq[0] > low or freq[-1] < high:
+        raise MeasureError("the sweep does not cover the all-pass band")
+    gain_err = float(np.max(np.abs(_db(response[band]))))
+    logf = np.log10(freq)
+    at = complex(np.interp(math.log10(f0), logf, response.real), np.interp(math.log10(f0), logf, response.imag))
+    phase = math.degrees(math.atan2(at.imag, at.real))
+    return gain_err, abs((phase + 360) % 360 - 180)
+
+
 def q_codes(folder, ratios=(21, 15, 10, 6)):
-    """Q at every Q code, and the worst error of Q / Q(q = 1) against 15 / k."""
-    values, settings = {}, []
+    """Q at every Q code, and the worst error of Q / Q(q = 1) against 15 / k; the all-pass output's
+    gain and phase error at every Q code, and its gain error at q = 1."""
+    values, settings, gain_errors, phase_errors = {}, [], [], []
     for code, k in enumerate(ratios):
         data = read_table(Path(folder) / f"ac_q{code}.txt")
-        _, q = f0_q(column(data, "frequency"), column(data, "v(bp)"))
+        freq = column(data, "frequency")
+        f0, q = f0_q(freq, column(data, "v(bp)"))
         settings.append((k, q))
         values[f"q_code{code}"] = q
+        gain_err, phase_err = all_pass(freq, column(data, "v(ap)"), f0)
+        gain_errors.append(gain_err)
+        phase_errors.append(phase_err)
+        if k == 15:
+            values["ap_gain_q1_err_db"] = gain_err
     reference = dict(settings)[15]
     errors = [100 * ((q / reference) / (15 / k) - 1) for k, q in settings]
     values["q_ratio_err_pct"] = abs(worst(errors))
+    values["ap_gain_err_db"] = max(gain_errors)
+    values["ap_phase_err_deg"] = max(phase_errors)
     return values
 
 
@@ -350,7 +399,7 @@ def noise_shares(path, tolerance=0.01):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["ac", "qcodes", "trim", "qsweep", "thd", "func", "startup", "lp1k", "noise", "reject"])
+    parser.add_argument("kind", choices=["ac", "qcodes", "trim", "qsweep", "thd", "func", "startup", "lp1k", "noise", "reject", "wake"])
     parser.add_argument("folder", type=Path)
     parser.add_argument("--freq", type=float, default=200.0)
     parser.add_argument("--start", type=float, default=0.0)
@@ -409,6 +458,10 @@ def main(argv=None):
                 shares = noise_shares(folder / f"noise_{output}.txt")
                 figures.update({f"{output}_share_{block}_uvrms": 1e6 * value for block, value in shares.items()})
             _figures(figures)
+        elif arguments.kind == "wake":
+            # the bench's timeline: power-down from 40 us, the wake-up write at 1 ms (its data 1 us ahead), quiet
+            # to 4 ms, tones from 4 ms read over one 200 Hz period from 6.5 ms
+            _figures(wake_figures(read_table(folder / "wake.txt"), (0.8e-3, 0.95e-3), 1.0e-3, 4.0e-3, 6.5e-3, 11.5e-3))
         elif arguments.kind == "startup":
             data = read_table(folder / "startup.txt")
             time = column(data, "time")

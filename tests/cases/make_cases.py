@@ -12,7 +12,7 @@ def biquad(freq, f0, q):
     s = 2j * np.pi * freq / (2 * np.pi * f0)
     denominator = s * s + s / q + 1
     return {"lp": 1 / denominator, "bp": (s / q) / denominator * q, "hp": s * s / denominator,
-            "notch": (s * s + 1) / denominator}
+            "notch": (s * s + 1) / denominator, "ap": (s * s - s / q + 1) / denominator}
 
 
 def write_ac(name, f0, q, points=60):
