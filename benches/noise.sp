@@ -38,5 +38,14 @@ echo "out_uvrms = $&out"
 noise v(lp) vin dec 20 10 100k
 setplot previous
 wrdata noise_spectrum_lp.txt onoise_spectrum
+
+* all-pass output with its path on
+reset
+let supply = @vsup[dc]
+alter @vapon[dc] = supply
+noise v(ap) vin dec 50 100 10k 1000
+print all > noise_ap.txt
+let total = onoise_total * 1e6
+echo "ap_uvrms = $&total"
 .endc
 .end

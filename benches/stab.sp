@@ -71,7 +71,8 @@ cbz zb inj 1
 xzload z agnd 0 zload
 
 * node z3 as in the biquad, ota6 opened at its inverting input
-xvddda5 agnd agnd z3 vdd agnd agnd apz apz itail5 ib5 vcn vcp vdd 0 vddda
+xota5 agnd agnd z3 vdd itail5 vcn vcp vdd 0 ota
+xdda5z z3 agnd agnd apz apz ib5 vcn vcp vdd 0 dda
 xota6 agnd z3b z3 vdd itail6 vcn vcp vdd 0 ota
 lbz3 z3 z3b 1g
 cbz3 z3b inj 1

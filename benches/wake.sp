@@ -12,7 +12,9 @@
 .param code1=16 qcode1=1 code2=16 qcode2=1 powerdown1=1 allpass1=0 powerdown2=0 allpass2=1
 .param ttones=4m
 .param vdd=1.2 vagnd=0.6 iref=50n
-.options method=gear reltol=1e-4
+* trtol = 1 as in the power-up benches: the buffers start up again at the wake-up, and the kit's mos
+* models have no newton limiting to hold a step that runs into that slew
+.options method=gear reltol=1e-4 trtol=1
 
 * supply ramped in 10 us with the reference, as the supply bench does
 vsup vdd 0 pwl(0 0 10u {vdd})

@@ -24,8 +24,9 @@ xvddda4 agnd z z vdd agnd y notch notch itail4 ib4 vcn vcp vdd vss vddda
 
 * all-pass: ota5 damps as ota1 but from bp into the second gm load ota6, so z3 carries -bp/q,
 * and the ap buffer sums it with notch; bp is read at the buffer to keep gates off x
-xvddda5 agnd bp z3 vdd agnd notch ap ap itail5 ib5 vcn vcp vdd vss vddda
+xota5 agnd bp z3 vdd itail5 vcn vcp vdd vss ota
 xota6 agnd z3 z3 vdd itail6 vcn vcp vdd vss ota
+xdda5 z3 agnd notch ap ap ib5 vcn vcp vdd vss dda
 xzload3 z3 agnd vss zload
 xcz3 z3 agnd cap_cmim w=10u l=10u $ 0.15 pF more than z: z3 lacks the hp buffer's gates and ota2's copy, and the ota6 loop needs the pole
 

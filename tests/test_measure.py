@@ -373,3 +373,21 @@ def test_wake_cut_short_or_garbled_fails(tmp_path, capsys):
     assert measure.main(["wake", str(tmp_path)]) == 1
     (tmp_path / "wake.txt").unlink()
     assert measure.main(["wake", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("scale, fails", [("time", False), ("frequency", True)])
+def test_repeated_breakpoint_time_is_dropped_but_no_other_repeat(tmp_path, scale, fails):
+    rows = [f"{scale} v(lp)", "0 0.1", "1e-3 0.2", "1e-3 0.3", "2e-3 0.4"]
+    (tmp_path / "table.txt").write_text("\n".join(rows) + "\n")
+    if fails:
+        with pytest.raises(measure.MeasureError):
+            measure.read_table(tmp_path / "table.txt")
+    else:
+        table = measure.read_table(tmp_path / "table.txt")
+        assert list(table["v(lp)"]) == [0.1, 0.3, 0.4]
+
+
+def test_time_that_falls_back_fails(tmp_path):
+    (tmp_path / "table.txt").write_text("time v(lp)\n0 0.1\n2e-3 0.2\n1e-3 0.3\n3e-3 0.4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "table.txt")

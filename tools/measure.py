@@ -45,7 +45,13 @@ def read_table(path):
             columns[name] = data[:, index]
             index += 1
     scale = columns[header[0]]
-    if np.any(np.diff(scale) <= 0):
+    step = np.diff(scale)
+    if header[0].lower() == "time" and np.any(step == 0):
+        # ngspice writes a breakpoint's time twice; the later row stands
+        keep = np.append(step != 0, True)
+        columns = {name: values[keep] for name, values in columns.items()}
+        scale, step = columns[header[0]], np.diff(columns[header[0]])
+    if np.any(step <= 0):
         raise MeasureError(f"{path}: {header[0]} does not rise")
     return columns
 
