@@ -1,13 +1,44 @@
-.subckt bias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd vss
+.subckt bias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 pd ap_on vdd vss
 
-* reference and unit copies; long l keeps leakage below 10 pa at 70 c
+* complements, thick oxide so that the static leakage is in fA
+xip_pd pd_n pd vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xin_pd pd_n pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xip_ap ap_on_n ap_on vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xin_ap ap_on_n ap_on vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* reference diode; it stays on the pin in power-down, so the reference keeps its level there
 xmref iref iref vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmib1 ib1 iref vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmib2 ib2 iref vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmib3 ib3 iref vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmib4 ib4 iref vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmcn vcn iref vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmbn vbn iref vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* gate line of the copies: passed from the diode while running, held at vdd in power-down.
+* the pass switch carries only gate charge; its body sits on the gate line, because with the body
+* on vdd an hv pmos of w = l passes 0.25 na at vsd 0.3 v (ss, 0 c) and would settle the line in
+* hundreds of us. in power-down the line is at vdd and the diode below it, so no junction opens.
+xpass gate pd iref gate sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, the leakage of the complements
+xhold gate pd_n vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, as xpass
+
+* unit copies; long l keeps leakage below 10 pa at 70 c
+xmib1 ib1 gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmib2 ib2 gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmib3 ib3 gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmib4 ib4 gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmcn vcn gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmbn vbn gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* all-pass buffer bias: its copy takes the gate line only with ap_on high. the switch sits in the
+* gate and carries no current, since an hv switch of w = l in series with 50 na would eat the
+* copy's headroom (see xpass)
+xpass5 gate5 ap_on_n gate gate5 sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, as xpass
+xhold5 gate5 ap_on vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, as xpass
+xmib5 ib5 gate5 vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* power-down: the dac unit diode and every dda bias to vss, so nothing decays through leakage;
+* w = l, the leakage of the complements
+xoff_vbn vbn pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xoff_ib1 ib1 pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xoff_ib2 ib2 pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xoff_ib3 ib3 pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xoff_ib4 ib4 pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xoff_ib5 ib5 pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * vcn leg: 4 mohm in rhigh puts vcn 0.2 v above the cascode reference at 50 na
 xrxn vcn gn vss rhigh w=0.5u l=1235u b=0

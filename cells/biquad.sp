@@ -8,7 +8,7 @@
 .subckt biquad vdd vss agnd iref in lp bp hp notch f4 f3 f2 f1 f0 t1 t2 t3
 
 * bias and tuning
-xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd vss bias
+xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 vss vss vdd vss bias
 xf0dac f4 f3 f2 f1 f0 vbn vcn vdd vss itail2 itail3 itail4 iq f0dac
 xqdac iq t1 t2 t3 vcn vdd vss itail1 qdac
 
