@@ -43,9 +43,9 @@ main: cells layout
 	signoff sim signoff/biquad.toml func --corner tt
 
 CROSSINGS := fast_hot_low slow_cold_high ss_bcs ff_wcs
-CROSSING_BENCHES := ota dda bias f0dac qdac ac stab trim
+CROSSING_BENCHES := ota dda bias f0dac qdac ac stab trim supply startup
 
-# block benches at the crossings of the ranges, outside CI
+# block benches and the power-up benches at the crossings of the ranges, outside CI
 crossings: cells layout
 	@status=0; for corner in $(CROSSINGS); do \
 	  signoff sim tools/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \

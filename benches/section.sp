@@ -2,7 +2,7 @@
 .include ../cells/biquad.sp
 .include sampler.sp
 
-.param reframp=0
+.param reframp=0 refdelay=0 agnddelay=0
 
 xdut vdd 0 agnd iref in lp bp hp notch f4 f3 f2 f1 f0 t1 t2 t3 biquad
 
@@ -12,12 +12,13 @@ xdut vdd 0 agnd iref in lp bp hp notch f4 f3 f2 f1 f0 t1 t2 t3 biquad
 
 * reference sunk through a mirror and 100 kohm of routing, so the pin stays above ground while
 * the supply ramps; its set current comes from ground, so the supply current is the ip's alone;
-* reframp = 1 brings it up with the supply, as the chip's reference does
-iset 0 irefgate dc {iref} pwl(0 {iref*(1-reframp)} 10u {iref})
+* reframp = 1 brings it up with the supply, as the chip's reference does, and refdelay holds it off
+* for that long first
+iset 0 irefgate dc {iref} pwl(0 {iref*(1-reframp)} {max(refdelay,1n)} {iref*(1-reframp)} {max(refdelay,1n)+10u} {iref})
 xirefdiode irefgate irefgate 0 0 sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xirefsink irefsink irefgate 0 0 sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 rirefroute irefsink iref 100k
-vagnd agnds 0 {vagnd}
+vagnd agnds 0 dc {vagnd} pwl(0 {agnddelay > 0 ? 0 : vagnd} {max(agnddelay,1n)} {agnddelay > 0 ? 0 : vagnd} {max(agnddelay,1n)+10u} {vagnd})
 ragnd agnds agnd 1k
 
 * input through 100 kohm
