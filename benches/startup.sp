@@ -6,7 +6,11 @@
 .include sg13g2_stdcell.spice
 .include dut.sp
 .param vdd=1.2 vagnd=0.6 iref=50n
-.options method=gear reltol=1e-4
+* the kit's mos models have no newton limiting, so a step that runs into a buffer's start-up slew
+* (a fold node rising 0.6 v in 0.4 us) drives its iterates to hundreds of volts and nan, and ngspice
+* retries every smaller step from that nan; trtol = 1 keeps the truncation error at its own size, so
+* the step shortens as the slew builds up instead of the run stopping
+.options method=gear reltol=1e-4 trtol=1
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 vin src 0 dc {vagnd}
@@ -15,8 +19,6 @@ vin src 0 dc {vagnd}
 vclk clk 0 pwl(0 0 10u {vdd})
 vclkb clkb 0 0
 
-* largest step 1 us and the reference ramped with the supply: with a 2 us step, or a reference
-* present before the supply, the schematic stopped at the reference pin at slow
 .param reframp=1
 .control
 set num_threads=1
