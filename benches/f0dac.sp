@@ -18,7 +18,7 @@ vss vss 0 0
 iiref refs 0 {iref}
 rrefpar refs 0 10g
 rrefser iref refs 100k
-xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd vss bias
+xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 vss vss vdd vss bias
 xl1 ib1 ib1 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xl2 ib2 ib2 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xl3 ib3 ib3 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u

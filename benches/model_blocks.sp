@@ -20,7 +20,7 @@ vdd vdd 0 {vdd}
 iiref refs 0 {iref}
 rrefpar refs 0 10g
 rrefser iref refs 100k
-xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd 0 bias
+xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 0 0 vdd 0 bias
 
 * dda bias currents into their own diodes
 xl1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u

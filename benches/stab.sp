@@ -16,7 +16,7 @@ vclk clk 0 {vdd*swon}
 vclkb clkb 0 {vdd*(1-swon)}
 
 * bias and tuning at code 16, q = 1
-xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 vdd 0 bias
+xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 0 0 vdd 0 bias
 xf0dac vdd 0 0 0 0 vbn vcn vdd 0 itail2 itail3 itail4 iq f0dac
 xqdac iq vdd vdd 0 vcn vdd 0 itail1 qdac
 
