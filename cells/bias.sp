@@ -10,9 +10,9 @@ xin_ap ap_on_n ap_on vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.
 xmref iref iref vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * gate line of the copies: passed from the diode while running, held at vdd in power-down.
-* the pass switch carries only gate charge; its body sits on the gate line, because with the body
-* on vdd an hv pmos of w = l passes 0.25 na at vsd 0.3 v (ss, 0 c) and would settle the line in
-* hundreds of us. in power-down the line is at vdd and the diode below it, so no junction opens.
+* the pass switch carries only the copies' gate current (60 pa). its body sits on the gate line,
+* since with the body on vdd a w = l switch gives 0.25 na at vsd 0.3 v (ss, 0 c) against 34 na.
+* in power-down the line is at vdd and the pin below it, so no junction opens.
 xpass gate pd iref gate sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, the leakage of the complements
 xhold gate pd_n vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, as xpass
 
@@ -25,15 +25,13 @@ xmcn vcn gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps
 xmbn vbn gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * all-pass buffer bias: its copy takes the gate line only with ap_on high. the switch sits in the
-* gate and carries no current, since an hv switch of w = l in series with 50 na would eat the
-* copy's headroom (see xpass)
+* gate, since a w = l switch in series with the copy passes at most 34 na at vsd 0.3 v (ss, 0 c)
 xpass5 gate5 ap_on_n gate gate5 sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, as xpass
 xhold5 gate5 ap_on vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, as xpass
 xmib5 ib5 gate5 vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
-* power-down: the dac unit diode and every dda bias to vss, so nothing decays through leakage;
-* w = l, the leakage of the complements
-xoff_vbn vbn pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* power-down: the dac unit diode and every dda bias to vss, so nothing decays through leakage
+xoff_vbn vbn pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l for the leakage of the complements; it only holds a node at vss
 xoff_ib1 ib1 pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xoff_ib2 ib2 pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xoff_ib3 ib3 pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
