@@ -36,6 +36,31 @@ def test_gains_of_each_output():
     assert abs(figures["hp_gain_10khz_db"]) < 0.1
 
 
+@pytest.mark.parametrize("name, residue", [("notch_residue_bp.txt", 0.01), ("notch_residue_lp.txt", -0.02j)])
+def test_notch_residue_between_sweep_points(name, residue):
+    freq, notch = response(name, "notch")
+    f0, _ = measure.f0_q(*response(name, "bp"))
+    assert not np.any(np.isclose(freq, f0, rtol=1e-3))
+    assert measure.value_at(freq, notch, f0) == pytest.approx(residue, abs=2e-4)
+    figures = measure.ac_figures(cases, name)
+    assert figures["notch_null_db"] == pytest.approx(20 * math.log10(abs(residue)), abs=0.2)
+    # the gain in db, interpolated between the points, reads the null shallower
+    assert measure.gain_db(freq, notch, f0) > figures["notch_null_db"] + 1
+
+
+def test_value_at_a_sweep_point_is_that_point():
+    freq, notch = response("notch_residue_bp.txt", "notch")
+    assert measure.value_at(freq, notch, freq[150]) == pytest.approx(notch[150], abs=1e-12)
+
+
+def test_notch_residue_needs_the_complex_response():
+    freq, notch = response("notch_residue_bp.txt", "notch")
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(freq, np.abs(notch), 1037)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(freq, notch, freq[-2] * 1.01)
+
+
 def test_swapped_notch_sign_shows():
     freq, notch = response("biquad_1k_q1.txt", "notch")
     _, lp = response("biquad_1k_q1.txt", "lp")

@@ -71,6 +71,23 @@ def gain_db(freq, response, at):
     return float(np.interp(math.log10(at), np.log10(freq), _db(response)))
 
 
+def value_at(freq, response, at):
+    """Complex response at one frequency, a cubic in log frequency through the two points either side.
+
+    A null that falls between points of the sweep is found this way, where the gain in dB, interpolated,
+    reads it shallower the coarser the sweep.
+    """
+    if not np.iscomplexobj(response):
+        raise MeasureError("the response is not complex")
+    index = int(np.searchsorted(freq, at))
+    if index < 2 or index > len(freq) - 2:
+        raise MeasureError(f"{at} Hz has fewer than two points of the sweep on a side")
+    near = slice(index - 2, index + 2)
+    logf = np.log10(freq[near]) - math.log10(at)
+    weights = [np.prod([-logf[k] / (logf[j] - logf[k]) for k in range(4) if k != j]) for j in range(4)]
+    return complex(np.dot(weights, response[near]))
+
+
 def _crossing(logf, level, start, step):
     """Log frequency where level first crosses zero walking from start by step."""
     index = start
@@ -211,7 +228,7 @@ def ac_figures(folder, table="ac.txt"):
         "lp_gain_1khz_db": gain_db(freq, column(data, "v(lp)"), 1000),
         "bp_peak_over_q": bp_peak / q,
         "hp_gain_10khz_db": gain_db(freq, column(data, "v(hp)"), 10e3),
-        "notch_null_db": gain_db(freq, notch, f0),
+        "notch_null_db": float(_db(value_at(freq, notch, f0))),
         "notch_100hz_db": gain_db(freq, notch, 100),
         "notch_10khz_db": gain_db(freq, notch, 10e3),
     }

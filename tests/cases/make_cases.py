@@ -15,9 +15,10 @@ def biquad(freq, f0, q):
             "notch": (s * s + 1) / denominator}
 
 
-def write_ac(name, f0, q, points=60):
+def write_ac(name, f0, q, points=60, residue=0):
     freq = np.logspace(1, 5, 4 * points + 1)
     outputs = biquad(freq, f0, q)
+    outputs["notch"] = outputs["notch"] + residue * outputs["bp"] / q
     header = ["frequency"] + [f"v({out})" for out in outputs for _ in (0, 1)]
     rows = [" ".join(header)]
     for index, f in enumerate(freq):
@@ -38,6 +39,11 @@ def write_tran(name, columns, stop=20e-3, points=4001):
 
 write_ac("biquad_1k_q1.txt", 1000, 1.0)
 write_ac("biquad_800_q2p5.txt", 800, 2.5)
+
+# notch residues at f0 of 0.01 in phase with bp (-40 dB) and 0.02 in phase with lp (-34 dB), with f0
+# between two points of a sweep of 100 points a decade, as the ac bench runs it
+write_ac("notch_residue_bp.txt", 1037, 1.0, points=100, residue=0.01)
+write_ac("notch_residue_lp.txt", 962.6, 1.0, points=100, residue=-0.02j)
 
 # low-pass passes 200 Hz with 5 kHz 30 dB down; high-pass the reverse, 26 dB down
 write_tran("tones.txt", {
