@@ -49,12 +49,12 @@ xc0_2 sum vcn u0 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2
 xc0_3 sum vcn u0 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xc0_4 sum vcn u0 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xc0_5 sum vcn u0 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xu0_0 u0 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu0_1 u0 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu0_2 u0 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu0_3 u0 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu0_4 u0 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu0_5 u0 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xu0_0 u0 iin vss vss sg13_hv_nmos w=2.015u l=10u ng=1 ad=0.5844p as=0.5844p pd=4.61u ps=4.61u
+xu0_1 u0 iin vss vss sg13_hv_nmos w=2.015u l=10u ng=1 ad=0.5844p as=0.5844p pd=4.61u ps=4.61u
+xu0_2 u0 iin vss vss sg13_hv_nmos w=2.015u l=10u ng=1 ad=0.5844p as=0.5844p pd=4.61u ps=4.61u
+xu0_3 u0 iin vss vss sg13_hv_nmos w=2.015u l=10u ng=1 ad=0.5844p as=0.5844p pd=4.61u ps=4.61u
+xu0_4 u0 iin vss vss sg13_hv_nmos w=2.015u l=10u ng=1 ad=0.5844p as=0.5844p pd=4.61u ps=4.61u
+xu0_5 u0 iin vss vss sg13_hv_nmos w=2.015u l=10u ng=1 ad=0.5844p as=0.5844p pd=4.61u ps=4.61u
 
 * each setting steers its copies to the output or to the dump, off at negative vgs
 * t1, 4 units
@@ -64,10 +64,10 @@ xc1_0 c1 vcn u1 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.
 xc1_1 c1 vcn u1 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xc1_2 c1 vcn u1 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xc1_3 c1 vcn u1 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xu1_0 u1 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu1_1 u1 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu1_2 u1 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu1_3 u1 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xu1_0 u1 iin vss vss sg13_hv_nmos w=1.965u l=10u ng=1 ad=0.5698p as=0.5698p pd=4.51u ps=4.51u
+xu1_1 u1 iin vss vss sg13_hv_nmos w=1.965u l=10u ng=1 ad=0.5698p as=0.5698p pd=4.51u ps=4.51u
+xu1_2 u1 iin vss vss sg13_hv_nmos w=1.965u l=10u ng=1 ad=0.5698p as=0.5698p pd=4.51u ps=4.51u
+xu1_3 u1 iin vss vss sg13_hv_nmos w=1.965u l=10u ng=1 ad=0.5698p as=0.5698p pd=4.51u ps=4.51u
 
 * t2, 5 units
 xs2 sum t2 c2 vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -77,11 +77,11 @@ xc2_1 c2 vcn u2 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.
 xc2_2 c2 vcn u2 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xc2_3 c2 vcn u2 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xc2_4 c2 vcn u2 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xu2_0 u2 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu2_1 u2 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu2_2 u2 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu2_3 u2 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu2_4 u2 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xu2_0 u2 iin vss vss sg13_hv_nmos w=1.94u l=10u ng=1 ad=0.5626p as=0.5626p pd=4.46u ps=4.46u
+xu2_1 u2 iin vss vss sg13_hv_nmos w=1.94u l=10u ng=1 ad=0.5626p as=0.5626p pd=4.46u ps=4.46u
+xu2_2 u2 iin vss vss sg13_hv_nmos w=1.94u l=10u ng=1 ad=0.5626p as=0.5626p pd=4.46u ps=4.46u
+xu2_3 u2 iin vss vss sg13_hv_nmos w=1.94u l=10u ng=1 ad=0.5626p as=0.5626p pd=4.46u ps=4.46u
+xu2_4 u2 iin vss vss sg13_hv_nmos w=1.94u l=10u ng=1 ad=0.5626p as=0.5626p pd=4.46u ps=4.46u
 
 * t3, 6 units
 xs3 sum t3 c3 vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -92,12 +92,12 @@ xc3_2 c3 vcn u3 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.
 xc3_3 c3 vcn u3 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xc3_4 c3 vcn u3 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xc3_5 c3 vcn u3 vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xu3_0 u3 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu3_1 u3 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu3_2 u3 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu3_3 u3 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu3_4 u3 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xu3_5 u3 iin vss vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xu3_0 u3 iin vss vss sg13_hv_nmos w=1.975u l=10u ng=1 ad=0.5727p as=0.5727p pd=4.53u ps=4.53u
+xu3_1 u3 iin vss vss sg13_hv_nmos w=1.975u l=10u ng=1 ad=0.5727p as=0.5727p pd=4.53u ps=4.53u
+xu3_2 u3 iin vss vss sg13_hv_nmos w=1.975u l=10u ng=1 ad=0.5727p as=0.5727p pd=4.53u ps=4.53u
+xu3_3 u3 iin vss vss sg13_hv_nmos w=1.975u l=10u ng=1 ad=0.5727p as=0.5727p pd=4.53u ps=4.53u
+xu3_4 u3 iin vss vss sg13_hv_nmos w=1.975u l=10u ng=1 ad=0.5727p as=0.5727p pd=4.53u ps=4.53u
+xu3_5 u3 iin vss vss sg13_hv_nmos w=1.975u l=10u ng=1 ad=0.5727p as=0.5727p pd=4.53u ps=4.53u
 
 * divide by four at the output, long l for output resistance and leakage
 xms_0 sum sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u

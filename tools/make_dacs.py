@@ -26,18 +26,25 @@ def complements(bits):
     return lines
 
 
-def units(tag, count, top, gate):
+def units(tag, count, top, gate, width=2):
     """count cascoded unit sinks from top; the units mirror gate."""
     lines = [device(f"xc{tag}_{index}", top, "vcn", f"u{tag}", "vss", LVN, 1, 4) for index in range(count)]
-    return lines + [device(f"xu{tag}_{index}", f"u{tag}", gate, "vss", "vss", HVN, 2, 10) for index in range(count)]
+    return lines + [device(f"xu{tag}_{index}", f"u{tag}", gate, "vss", "vss", HVN, width, 10) for index in range(count)]
 
 
-def steered(tag, control, count, gate):
+def steered(tag, control, count, gate, width=2):
     """count units steered to sum by control, or to the dump at vdd by its complement."""
     lines = [f"* {control}, {count} unit{'s' if count > 1 else ''}"]
     lines.append(device(f"xs{tag}", "sum", control, f"c{tag}", "vss", LVN, 1, 1))
     lines.append(device(f"xd{tag}", "vdd", f"{control}_n", f"c{tag}", "vss", LVN, 1, 1))
-    return lines + units(tag, count, f"c{tag}", gate)
+    return lines + units(tag, count, f"c{tag}", gate, width)
+
+
+# widths of the q legs against the 2 um input units; in the section q at the 2.5 setting read 2.1%
+# high against q = 1 with every leg true to k, growing with q as the integrators' excess phase does,
+# so the k = 6 legs are wider and the switched legs narrower, which takes k = 6 about 2% up against
+# k = 15 and leaves k = 10 and 21 with k = 15
+Q_LEG_WIDTHS = {"0": 2.015, "1": 1.965, "2": 1.94, "3": 1.975}
 
 
 def f0dac():
@@ -65,10 +72,10 @@ def qdac():
     lines += ["* input diode, fifteen hv units of 10.7 na at code 16; the cascodes give them the vds of the copies"]
     lines += units("i", 15, "iin", "iin") + [""]
     lines += ["* six copies always on"]
-    lines += units("0", 6, "sum", "iin") + [""]
+    lines += units("0", 6, "sum", "iin", Q_LEG_WIDTHS["0"]) + [""]
     lines += ["* each setting steers its copies to the output or to the dump, off at negative vgs"]
     for tag, control, count in (("1", "t1", 4), ("2", "t2", 5), ("3", "t3", 6)):
-        lines += steered(tag, control, count, "iin") + [""]
+        lines += steered(tag, control, count, "iin", Q_LEG_WIDTHS[tag]) + [""]
     lines += ["* divide by four at the output, long l for output resistance and leakage"]
     lines += [device(f"xms_{index}", "sum", "sum", "vdd", "vdd", LVP, 2, 20) for index in range(4)]
     lines.append(device("xm_1", "iout1", "sum", "vdd", "vdd", LVP, 2, 20))
