@@ -73,7 +73,7 @@ xsource_diode_p_2 drain_p drain_p vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8
 xsource_diode_n_1 drain_n drain_n vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
 xsource_diode_n_2 drain_n drain_n vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
 xsource_z source_z drain_p vdd vdd sg13_lv_pmos w=2.8u l=10u ng=1 ad=0.812p as=0.812p pd=6.18u ps=6.18u $ 2.8u against 2.94u sets the half ratio at the output vds
-xcopy_source source_copy drain_p vdd vdd sg13_lv_pmos w=2.8u l=10u ng=1 ad=0.812p as=0.812p pd=6.18u ps=6.18u
+xcopy_source source_copy drain_p vdd vdd sg13_lv_pmos w=2.77u l=10u ng=1 ad=0.8033p as=0.8033p pd=6.12u ps=6.12u $ 1% narrower than source_z, as copy_sink
 xsource_fold_1 source_fold drain_n vdd vdd sg13_lv_pmos w=2.8u l=10u ng=1 ad=0.812p as=0.812p pd=6.18u ps=6.18u
 xsource_fold_2 source_fold drain_n vdd vdd sg13_lv_pmos w=2.8u l=10u ng=1 ad=0.812p as=0.812p pd=6.18u ps=6.18u
 
@@ -90,7 +90,9 @@ xsink_diode_1 sink_diode sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=
 xsink_diode_2 sink_diode sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xsink_z sink_z sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xsink_cascode_z z vcn sink_z vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ long l against leakage at fast
-xcopy_sink sink_copy sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
+* the copy is made 1% weaker than z on both sides: the capacitance at z (its cmim and ota4's gates)
+* leaks about 2% of bp into hp at f0, and the copies of ota1 and ota2 take it back at q = 1
+xcopy_sink sink_copy sink_gate vss vss sg13_hv_nmos w=9.8u l=14.14u ng=1 ad=2.842p as=2.842p pd=20.18u ps=20.18u
 xcopy_sink_cascode zc vcn sink_copy vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 .ends ota

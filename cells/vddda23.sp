@@ -64,7 +64,7 @@ xota2_source_diode_p_2 ota2_drain_p ota2_drain_p vdd vdd sg13_lv_pmos w=2.94u l=
 xota2_source_diode_n_1 ota2_drain_n ota2_drain_n vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
 xota2_source_diode_n_2 ota2_drain_n ota2_drain_n vdd vdd sg13_lv_pmos w=2.94u l=10u ng=1 ad=0.8526p as=0.8526p pd=6.46u ps=6.46u
 xota2_source_z ota2_source_z ota2_drain_p vdd vdd sg13_lv_pmos w=2.8u l=10u ng=1 ad=0.812p as=0.812p pd=6.18u ps=6.18u $ 2.8u against 2.94u sets the half ratio at the output vds
-xota2_copy_source ota2_source_copy ota2_drain_p vdd vdd sg13_lv_pmos w=2.8u l=10u ng=1 ad=0.812p as=0.812p pd=6.18u ps=6.18u
+xota2_copy_source ota2_source_copy ota2_drain_p vdd vdd sg13_lv_pmos w=2.77u l=10u ng=1 ad=0.8033p as=0.8033p pd=6.12u ps=6.12u $ 1% narrower than source_z, as copy_sink
 xota2_source_fold_1 ota2_source_fold ota2_drain_n vdd vdd sg13_lv_pmos w=2.8u l=10u ng=1 ad=0.812p as=0.812p pd=6.18u ps=6.18u
 xota2_source_fold_2 ota2_source_fold ota2_drain_n vdd vdd sg13_lv_pmos w=2.8u l=10u ng=1 ad=0.812p as=0.812p pd=6.18u ps=6.18u
 xota2_source_cascode_z x vcp ota2_source_z vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ low vsg leaves the mirror 0.3 v
@@ -75,7 +75,7 @@ xota2_sink_diode_1 ota2_sink_diode ota2_sink_gate vss vss sg13_hv_nmos w=9.9u l=
 xota2_sink_diode_2 ota2_sink_diode ota2_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xota2_sink_z ota2_sink_z ota2_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
 xota2_sink_cascode_z x vcn ota2_sink_z vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ long l against leakage at fast
-xota2_copy_sink ota2_sink_copy ota2_sink_gate vss vss sg13_hv_nmos w=9.9u l=14.14u ng=1 ad=2.871p as=2.871p pd=20.38u ps=20.38u
+xota2_copy_sink ota2_sink_copy ota2_sink_gate vss vss sg13_hv_nmos w=9.8u l=14.14u ng=1 ad=2.842p as=2.842p pd=20.18u ps=20.18u
 xota2_copy_sink_cascode zc2 vcn ota2_sink_copy vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * dda2
