@@ -36,7 +36,7 @@ rb2 s2 b2 1k
 rb1 s1 b1 1k
 rb0 s0 b0 1k
 
-xdac b4 b3 b2 b1 b0 vss vbn vcn vdac vss iout2 iout3 iout4 iout6 ioutq f0dac
+xdac b4 b3 b2 b1 b0 vbn vcn vdac vss iout2 iout3 iout4 iout6 ioutq f0dac
 
 * tail diodes of the otas and the qdac input
 vs2 iout2 d2 0

@@ -39,7 +39,7 @@ rb3 s3 b3 1k
 rb2 s2 b2 1k
 rb1 s1 b1 1k
 rb0 s0 b0 1k
-xdac b4 b3 b2 b1 b0 0 vbn vcn vdd 0 iout2 iout3 iout4 iout6 ioutq f0dac
+xdac b4 b3 b2 b1 b0 vbn vcn vdd 0 iout2 iout3 iout4 iout6 ioutq f0dac
 
 * q thermometer: q = 0 turns on all three legs, q = 3 none
 vt1 t1 0 {vdd*(qcode<3)}

@@ -30,7 +30,7 @@ vb3 b3 0 0
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
-xdac b4 b3 b2 b1 b0 vss vbn vcn vdd vss iout2 iout3 iout4 iout6 ioutq f0dac
+xdac b4 b3 b2 b1 b0 vbn vcn vdd vss iout2 iout3 iout4 iout6 ioutq f0dac
 xd2 iout2 iout2 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xd3 iout3 iout3 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xd4 iout4 iout4 vss vss sg13_hv_nmos w=2u l=5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u

@@ -17,7 +17,7 @@ vclkb clkb 0 {vdd*(1-swon)}
 
 * bias and tuning at code 16, q = 1, all-pass on
 xbias iref vbn vcn vcp ib1 ib2 ib3 ib4 ib5 0 vdd vdd 0 bias
-xf0dac vdd 0 0 0 0 vdd vbn vcn vdd 0 itail2 itail3 itail4 itail6 iq f0dac
+xf0dac vdd 0 0 0 0 vbn vcn vdd 0 itail2 itail3 itail4 itail6 iq f0dac
 xqdac iq vdd vdd 0 vcn vdd 0 itail1 itail5 qdac
 
 * the opened buffers take their currents from a second bias, so that each dda of the filter

@@ -1,6 +1,6 @@
 * written by tools/make_dacs.py; edit that
 
-.subckt f0dac b4 b3 b2 b1 b0 ap_on vbn vcn vdd vss iout2 iout3 iout4 iout6 ioutq
+.subckt f0dac b4 b3 b2 b1 b0 vbn vcn vdd vss iout2 iout3 iout4 iout6 ioutq
 
 * complements, thick oxide so that the static leakage is in fA
 xip_b4 b4_n b4 vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -13,8 +13,6 @@ xip_b1 b1_n b1 vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps
 xin_b1 b1_n b1 vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xip_b0 b0_n b0 vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xin_b0 b0_n b0 vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xip_ap_on ap_on_n ap_on vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xin_ap_on ap_on_n ap_on vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * sixteen units always on; a unit is a 5 na hv sink, since lv leaks na at 70 c,
 * under a cascode that holds its vds whatever the switch does
@@ -147,9 +145,7 @@ xmq_0 ioutq sum vdd vdd sg13_lv_pmos w=8u l=20u ng=1 ad=2.32p as=2.32p pd=16.58u
 xmq_1 ioutq sum vdd vdd sg13_lv_pmos w=8u l=20u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xmq_2 ioutq sum vdd vdd sg13_lv_pmos w=8u l=20u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xmq_3 ioutq sum vdd vdd sg13_lv_pmos w=8u l=20u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-
-* all-pass copy; the thick-oxide switch in series leaks fA with ap_on low
-xm_6 a6 sum vdd vdd sg13_lv_pmos w=8u l=20u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xsa_6 iout6 ap_on_n a6 vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* the all-pass path's gm load, on whenever the section runs (see the q dac)
+xm_6 iout6 sum vdd vdd sg13_lv_pmos w=8u l=20u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 .ends f0dac

@@ -1,4 +1,4 @@
-.subckt park lp bp hp notch ap x y z3 agnd pd ap_on vdd vss
+.subckt park lp bp hp notch ap x y agnd pd ap_on vdd vss
 
 * complements, thick oxide so that the static leakage is in fA
 xip_pd pd_n pd vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -17,12 +17,9 @@ xphp hp pd_n agnd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=
 xnnotch notch pd agnd vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xpnotch notch pd_n agnd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* all-pass output and its gm load node to agnd whenever that path is off, since z3 has no dc path
-* of its own then; the logic holds ap_on low in power-down
+* all-pass output to agnd whenever its buffer is off; the logic holds ap_on low in power-down
 xnap ap ap_off agnd vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xpap ap ap_on agnd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xnz3 z3 ap_off agnd vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xpz3 z3 ap_on agnd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * integrator states to agnd, so that a wake-up starts where a power-up starts; at rest x and y
 * sit at agnd, so the open switches see no drain-source voltage and leak nothing into c1 and c2

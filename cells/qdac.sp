@@ -105,8 +105,9 @@ xms_1 sum sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps
 xms_2 sum sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xms_3 sum sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xm_1 iout1 sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* the all-pass path's damping ota runs whenever the section runs: with its tail cut too, the
-* off path left so many floating nodes that the dc solver fell into an unsettled all-off state
+* the all-pass path's damping ota and its gm load run whenever the section runs and only its
+* buffer follows ap_on: with their tails cut as well, gmin stepping failed on the floating
+* nodes of the two otas and the operating point fell back to an unsettled all-off state
 xm_5 iout5 sum vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 .ends qdac

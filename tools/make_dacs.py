@@ -47,18 +47,10 @@ def steered(tag, control, count, gate, width=2):
 Q_LEG_WIDTHS = {"0": 2.015, "1": 1.965, "2": 1.94, "3": 1.975}
 
 
-def all_pass_output(output, gate, width):
-    """One more output copy for the all-pass path, passed only while ap_on is high."""
-    tag = output[4:]
-    return ["* all-pass copy; the thick-oxide switch in series leaks fA with ap_on low",
-            device(f"xm_{tag}", f"a{tag}", gate, "vdd", "vdd", LVP, width, 20),
-            device(f"xsa_{tag}", output, "ap_on_n", f"a{tag}", "vdd", HVP, 1, 1)]
-
-
 def f0dac():
     bits = ["b4", "b3", "b2", "b1", "b0"]
-    lines = [HEADER, "", ".subckt f0dac b4 b3 b2 b1 b0 ap_on vbn vcn vdd vss iout2 iout3 iout4 iout6 ioutq", ""]
-    lines += complements(bits + ["ap_on"]) + [""]
+    lines = [HEADER, "", ".subckt f0dac b4 b3 b2 b1 b0 vbn vcn vdd vss iout2 iout3 iout4 iout6 ioutq", ""]
+    lines += complements(bits) + [""]
     lines += ["* sixteen units always on; a unit is a 5 na hv sink, since lv leaks na at 70 c,",
               "* under a cascode that holds its vds whatever the switch does"]
     lines += units("16", 16, "sum", "vbn") + [""]
@@ -70,7 +62,9 @@ def f0dac():
     lines += [device(f"xms_{index}", "sum", "sum", "vdd", "vdd", LVP, 8, 20) for index in range(4)]
     lines += [device(f"xm_{output}", f"iout{output}", "sum", "vdd", "vdd", LVP, 8, 20) for output in (2, 3, 4)]
     lines += [device(f"xmq_{index}", "ioutq", "sum", "vdd", "vdd", LVP, 8, 20) for index in range(4)]
-    lines += [""] + all_pass_output("iout6", "sum", 8) + ["", ".ends f0dac"]
+    lines += ["* the all-pass path's gm load, on whenever the section runs (see the q dac)"]
+    lines.append(device("xm_6", "iout6", "sum", "vdd", "vdd", LVP, 8, 20))
+    lines += ["", ".ends f0dac"]
     return lines
 
 
@@ -87,8 +81,9 @@ def qdac():
     lines += ["* divide by four at the output, long l for output resistance and leakage"]
     lines += [device(f"xms_{index}", "sum", "sum", "vdd", "vdd", LVP, 2, 20) for index in range(4)]
     lines.append(device("xm_1", "iout1", "sum", "vdd", "vdd", LVP, 2, 20))
-    lines += ["* the all-pass path's damping ota runs whenever the section runs: with its tail cut too, the",
-              "* off path left so many floating nodes that the dc solver fell into an unsettled all-off state"]
+    lines += ["* the all-pass path's damping ota and its gm load run whenever the section runs and only its",
+              "* buffer follows ap_on: with their tails cut as well, gmin stepping failed on the floating",
+              "* nodes of the two otas and the operating point fell back to an unsettled all-off state"]
     lines.append(device("xm_5", "iout5", "sum", "vdd", "vdd", LVP, 2, 20))
     lines += ["", ".ends qdac"]
     return lines
