@@ -43,7 +43,7 @@ main: cells layout
 	signoff sim signoff/biquad.toml func --corner tt
 
 CROSSINGS := fast_hot_low slow_cold_high ss_bcs ff_wcs
-CROSSING_BENCHES := ota dda bias f0dac qdac ac stab trim supply startup
+CROSSING_BENCHES := ota dda bias f0dac qdac ac stab trim supply startup wake
 
 # block benches and the power-up benches at the crossings of the ranges, outside CI
 crossings: cells layout
@@ -54,7 +54,7 @@ crossings: cells layout
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.rst && exit $$status
 
 # mismatch set of 200 fixed seeds, and the large-signal range at tt, outside CI
-.PHONY: mismatch range
+.PHONY: mismatch range wakeup
 MISMATCH_CORNERS := tt slow fast
 MISMATCH_SAMPLES := 200
 
@@ -65,6 +65,10 @@ mismatch: cells layout
 	done; \
 	$(PYTHON) tools/mismatch_table.py build/mismatch doc/mismatch.rst $(MISMATCH_CORNERS) \
 	  --samples $(MISMATCH_SAMPLES) && exit $$status
+
+# wake-up from power-down at slow and Q code 3 over the 20 seeds, outside CI
+wakeup: cells layout
+	signoff sim tools/records.toml wake --corner slow --samples 20 -j 4 --out build/wakeup
 
 range: cells layout
 	@status=0; signoff sim tools/records.toml range noise --corner tt -j 3 --out build/range || status=$$?; \

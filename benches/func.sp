@@ -11,7 +11,9 @@
 * rest of the run; spread over 80 us, their edges cost as many time steps as half a millisecond of the run
 .param trst=100n twrite1=300n twrite2=500n tsetup=50n twidth=50n
 .param vdd=1.2 vagnd=0.6 iref=50n
-.options method=gear reltol=1e-4
+* trtol = 1 as in the power-up benches: the writes move every tail current, and the kit's mos
+* models have no newton limiting to hold a step that runs into a buffer's slew
+.options method=gear reltol=1e-4 trtol=1
 
 vsup vdd 0 {vdd}
 * two tones in series ahead of the input resistor
