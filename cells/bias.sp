@@ -13,8 +13,8 @@ xmref iref iref vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u 
 * the pass switch carries only the copies' gate current (60 pa). its body sits on the gate line,
 * since with the body on vdd a w = l switch gives 0.25 na at vsd 0.3 v (ss, 0 c) against 34 na.
 * in power-down the line is at vdd and the pin below it, so no junction opens.
-xpass gate pd iref gate sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, the leakage of the complements
-xhold gate pd_n vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, as xpass
+xpass gate pd iref gate sg13_hv_pmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u $ w = 10 um: at w = l (11 mohm at ss, 0 c) the dc solver lost the bias in 5 of 20 seeds at slow
+xhold gate pd_n vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, the leakage of the complements
 
 * unit copies; long l keeps leakage below 10 pa at 70 c
 xmib1 ib1 gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -26,9 +26,10 @@ xmbn vbn gate vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps
 
 * all-pass buffer bias: its copy takes the gate line only with ap_on high. the switch sits in the
 * gate, since a w = l switch in series with the copy passes at most 34 na at vsd 0.3 v (ss, 0 c)
-xpass5 gate5 ap_on_n gate gate5 sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, as xpass
-xhold5 gate5 ap_on vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l, as xpass
+xpass5 gate5 ap_on_n gate gate5 sg13_hv_pmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u $ as xpass
+xhold5 gate5 ap_on vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ as xhold
 xmib5 ib5 gate5 vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xkeep5 ib5 gate vdd vdd sg13_lv_pmos w=0.4u l=80u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ 2.5 na keeps the off buffer biased at a twentieth: with no current its floating nodes made gmin stepping fail at slow
 
 * power-down: the dac unit diode and every dda bias to vss, so nothing decays through leakage
 xoff_vbn vbn pd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ w = l for the leakage of the complements; it only holds a node at vss

@@ -45,6 +45,25 @@ def q_codes(folder, target):
     bode(curves, target, (100, 10e3), (-30, 10), "BP gain (dB)", loc="lower center", fontsize=8)
 
 
+def all_pass(folder, target):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
+    for code, q in enumerate((0.7, 1.0, 1.5, 2.5)):
+        table = read_table(folder / f"ac_q{code}.txt")
+        freq, response = table["frequency"], column(table, "v(ap)")
+        gain.semilogx(freq, 20 * np.log10(np.abs(response)), label=f"q code {code} (Q {q})")
+        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(response))), label=f"q code {code} (Q {q})")
+    gain.set_xlim(100, 10e3)
+    gain.set_ylim(-2, 2)
+    gain.set_ylabel("AP gain (dB)")
+    phase.set_ylabel("AP phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axes in (gain, phase):
+        axes.grid(True, which="both", alpha=0.3)
+    phase.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def tones(folder, target):
     table = read_table(folder / "func.txt")
     time = table["time"]
@@ -78,6 +97,7 @@ def main():
     folder, out = Path(sys.argv[1]), Path(sys.argv[2])
     outputs(folder / "ac" / "tt", out / "response_tt.png")
     q_codes(folder / "ac" / "tt", out / "q_codes_tt.png")
+    all_pass(folder / "ac" / "tt", out / "all_pass_tt.png")
     tones(folder / "func" / "tt", out / "tones_tt.png")
     noise(folder / "noise" / "tt", out / "noise_lp_tt.png")
 
