@@ -66,9 +66,17 @@ mismatch: cells layout
 	$(PYTHON) tools/mismatch_table.py build/mismatch doc/mismatch.rst $(MISMATCH_CORNERS) \
 	  --samples $(MISMATCH_SAMPLES) && exit $$status
 
-# wake-up from power-down at slow and Q code 3 over the 20 seeds, outside CI
+# wake-up from power-down at slow and Q code 3 over the 20 seeds, outside CI, and seed 90 by rerunning
+# the deck of seed 1 with that seed, since a run of samples always starts at seed 1
+WAKE_SEED90 := build/wakeup/seed_90
+
 wakeup: cells layout
 	signoff sim tools/records.toml wake --corner slow --samples 20 -j 4 --out build/wakeup
+	rm -rf $(WAKE_SEED90) && cp -r build/wakeup/spec/wake/slow_qcode1_3_qcode2_3_sample_1 $(WAKE_SEED90)
+	sed -i 's/^\.option seed=1 /.option seed=90 /' $(WAKE_SEED90)/run.sp
+	grep -q '^\.option seed=90 ' $(WAKE_SEED90)/run.sp
+	cd $(WAKE_SEED90) && SPICE_USERINIT_DIR=$(CURDIR)/build/wakeup/spice PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) tools/measure.py wake $(WAKE_SEED90)
 
 range: cells layout
 	@status=0; signoff sim tools/records.toml range noise --corner tt -j 3 --out build/range || status=$$?; \

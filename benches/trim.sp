@@ -17,18 +17,29 @@ vclkb clkb 0 0
 
 * each pass runs one code and narrows the pair of codes that lie either side of the target, starting
 * at code 16 and guessing the next code from f0 in proportion to 16 + code. Comparisons are written
-* lt and gt because < and > redirect output in the control language.
+* lt and gt because < and > redirect output in the control language. The code sources are altered in
+* place, as in the code sweep, so each operating point starts from the last one: after alterparam and
+* reset each started from the nodesets, and in one mismatch seed gmin stepping failed there
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let supply = @vsup[dc]
 let target = 1000
 let code = 16
 let below = -1
 let above = 32
 while code ge 0
-  alterparam code = $&code
-  reset
+  let level = supply * (floor(code / 1) - 2 * floor(code / 2))
+  alter vf0 dc = $&level
+  let level = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vf1 dc = $&level
+  let level = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter vf2 dc = $&level
+  let level = supply * (floor(code / 8) - 2 * floor(code / 16))
+  alter vf3 dc = $&level
+  let level = supply * (floor(code / 16) - 2 * floor(code / 32))
+  alter vf4 dc = $&level
   ac dec 100 100 10k
   set number = $&code
   set file = code{$number}.txt
