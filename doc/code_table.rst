@@ -22,66 +22,66 @@ whole circuit's AC on transistors with the extracted core is marked extracted.
    * - tt
      - 0
      - 14
-     - 990.6
-     - 1056.2
+     - 989.7
+     - 1055.2
      - not run
      - not run
    * - tt
      - 27
      - 17
-     - 991.0
-     - 961.1
+     - 990.1
+     - 960.3
      - 17
-     - 992.5
+     - 991.9
    * - tt
      - 70
      - 22
-     - 996.9
-     - 840.7
+     - 996.0
+     - 840.0
      - not run
      - not run
    * - slow
      - 0
      - 18
-     - 1009.0
-     - 950.1
+     - 1007.2
+     - 948.4
      - 18
-     - 1005.4
+     - 1003.9
    * - slow
      - 27
      - 21
-     - 998.5
-     - 864.7
+     - 996.7
+     - 863.1
      - not run
      - not run
    * - slow
      - 70
-     - 26
-     - 990.1
-     - 756.3
+     - 27
+     - 1011.5
+     - 755.0
      - not run
      - not run
    * - fast
      - 0
      - 11
-     - 1001.3
-     - 1185.5
+     - 999.7
+     - 1183.5
      - not run
      - not run
    * - fast
      - 27
      - 14
-     - 1011.7
-     - 1078.8
+     - 1010.1
+     - 1077.0
      - not run
      - not run
    * - fast
      - 70
      - 18
-     - 1002.1
-     - 943.6
+     - 1000.5
+     - 942.1
      - 18
-     - 1008.4
+     - 1007.4
 
 The whole circuit at tt with code 16 gave the following, against the model with the tt
 parameter file.
@@ -95,12 +95,12 @@ parameter file.
      - model error (%)
    * - 0
      - 1054.1
-     - 1056.2
-     - +0.19
+     - 1055.2
+     - +0.11
    * - 70
      - 849.0
-     - 840.7
-     - -0.98
+     - 840.0
+     - -1.06
 
 Q of the model at every Q code, at the code chosen for each corner at its own temperature.
 
@@ -117,71 +117,71 @@ Q of the model at every Q code, at the code chosen for each corner at its own te
      - 17
      - 0
      - 0.71
-     - 0.727
-     - 991.4
-   * - tt
-     - 17
-     - 1
-     - 1.00
-     - 1.019
-     - 991.0
-   * - tt
-     - 17
-     - 2
-     - 1.50
-     - 1.539
+     - 0.737
      - 990.5
    * - tt
      - 17
+     - 1
+     - 1.00
+     - 1.033
+     - 990.1
+   * - tt
+     - 17
+     - 2
+     - 1.50
+     - 1.544
+     - 989.6
+   * - tt
+     - 17
      - 3
      - 2.50
-     - 2.611
-     - 990.0
+     - 2.588
+     - 989.1
    * - slow
      - 18
      - 0
      - 0.71
-     - 0.728
-     - 1009.4
+     - 0.738
+     - 1007.6
    * - slow
      - 18
      - 1
      - 1.00
-     - 1.020
-     - 1009.0
+     - 1.034
+     - 1007.2
    * - slow
      - 18
      - 2
      - 1.50
-     - 1.539
-     - 1008.5
+     - 1.544
+     - 1006.7
    * - slow
      - 18
      - 3
      - 2.50
-     - 2.606
-     - 1008.0
+     - 2.583
+     - 1006.2
    * - fast
      - 18
      - 0
      - 0.71
-     - 0.726
-     - 1002.5
+     - 0.736
+     - 1000.9
    * - fast
      - 18
      - 1
      - 1.00
-     - 1.019
-     - 1002.1
+     - 1.033
+     - 1000.5
    * - fast
      - 18
      - 2
      - 1.50
-     - 1.541
-     - 1001.6
+     - 1.545
+     - 1000.0
    * - fast
      - 18
      - 3
      - 2.50
-     - 2.620
-     - 1001.1
+     - 2.598
+     - 999.5

@@ -287,3 +287,95 @@ design now carries their fixes.
      - Every README command builds what it needs, and the main job runs under 2 minutes with the
        same measurement window.
      - ``make main`` on a fresh clone, timed.
+
+Review of the matched core and the modes
+----------------------------------------
+
+The section stood with the matched core drawn and the integrating capacitors on AGND when the
+netlists, the drawn core and the model were read again and probed outside the project, and the plan
+for the power-down and all-pass modes was reviewed before they were built. The cases below were
+found, and the design now carries their fixes or lists what is still unmet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 29
+     - major
+     - With the startup bench's 1 us largest step, the crossing ss_bcs stopped at 44.6 us, a
+       reference 200 us late stopped at slow and one with AGND also late stopped at tt, each with
+       the time step collapsing at node iref; with a 0.25 us step every case settled. No bench ran
+       the power-up at the crossings.
+     - The pin was not the cause: a buffer's fold node slewing at start-up drove a step into NaN,
+       since the kit's MOS models have no Newton limiting (Design failures, Power-up stopped again
+       at the reference pin). The power-up benches and the wake bench run with trtol = 1 and keep
+       the 1 us step. A late reference and a late AGND are cases of the startup bench.
+     - Rows startup, startup_late_reference and startup_late_agnd at every corner; supply, startup
+       and wake in ``make crossings``.
+   * - 30
+     - major
+     - The notch residue at f0 over a held-out draw of 100 seeds at tt behaved as a Rayleigh
+       variable of rms -28.0 dB (worst -20.43 dB), so about 0.2% of parts miss the -20 dB row and a
+       fresh 20-seed set misses it with about 10% odds.
+     - The residue is read from the complex response at f0. Its nominal part, a BP leak of the
+       capacitance at z, is cancelled by copy outputs 1% weaker than z. The random part was split
+       by device. The rms reads -29.3 dB over a held-out draw (``--seed 7321``), short of the -34
+       dB asked, with three attempts recorded (Design failures, Notch residue short of its target).
+     - notch_null_mismatch at every corner; the held-out draw; pending row notch_residue_rms.
+   * - 31
+     - minor
+     - Q at the 2.5 setting read 2.13% high against Q = 1 at tt and up to 4.44% over held-out
+       draws, on a row judged at nominal only.
+     - The Q DAC holds its ratios within 0.06%; the Q error grows with Q as the integrators'
+       excess phase makes it. The legs of the Q DAC are sized against it, so q_ratios reads 0.50,
+       0.59 and 0.50% at tt, slow and fast (qdac_ratio, the DAC's own error, now 1.2 to 1.5%).
+     - q_ratios, and q_ratios_mismatch over the 20 seeds at every corner.
+   * - 32
+     - major
+     - The datasheet said that AGND noise cancels for a converter that samples about AGND. At code
+       16 and Q = 1 AGND reaches HP above -20 dB from 2.3 kHz and -5 to -9 dB at 10 kHz.
+     - The datasheet gives the AGND driver's noise limit for the band and for a sampler that folds
+       up to 100 kHz, until the assembled section is measured.
+     - Datasheet, AGND and supply rejection.
+   * - 33
+     - major
+     - NOTCH - BP is an all-pass at Q = 1 only (+8 dB at f0 at Q = 2.5). 2 NOTCH - IN holds at every
+       Q but doubles NOTCH's noise (355.6 uVrms against the 300 uVrms row) and reads 1 - 2r at f0
+       for a notch residue r. IN - 2X/Q formed in current needs a second copy output of OTA2 in
+       the drawn core.
+     - AP = NOTCH - BP/Q, with BP/Q formed in current by a second damping OTA (OTA5, from BP) into
+       a second gm load (OTA6) and added to NOTCH by the AP buffer, which alone follows all_pass. Over the 20 seeds at Q = 1 it strays at most 0.81 / 0.85 / 0.78 dB from 0 dB at tt / slow / fast, against 1.46 / 1.48 / 1.46 dB for 2 NOTCH - IN, and its noise reads 254.0 uVrms against 354.5 (run of the Extracted core table, in bode-biquad).
+     - all_pass_gain, all_pass_phase and all_pass_noise; all_pass_gain_mismatch over the 20 seeds
+       at every corner; supply_all_pass and stability.
+   * - 34
+     - major
+     - Power-down makes on purpose the all-off state that slow seed 90 reached at Q code 3 in the
+       200-seed record (vbn at 0.10 V, 0.34 uA), and a wake-up has no supply ramp to leave it.
+     - Power-down holds x and y at AGND and every bias line at its off rail, and the wake-up
+       starts the bias from the reference diode, which stays on. The dead operating points of the
+       record were ngspice's 10 us transient fallback, which ends before the bias starts (Design
+       failures, Operating point lost with the all-pass path off).
+     - Rows power_down_supply, wake_up and main_after_wake at every corner; the wake-up record at
+       slow and Q code 3 over the 20 seeds and seed 90 (``make wakeup``).
+   * - 35
+     - minor
+     - The model ran values out of any physical range without a word (gm ro of 1e400, C1 in pF,
+       5000 C) or stopped with "no stable pole pair", naming no parameter, and a byte order mark
+       rejected a good file.
+     - Each parameter has a physical range and a value outside it is refused with its name and
+       line in both simulators; a leading byte order mark is read past.
+     - The model's tests, one case file each.
+   * - 36
+     - major
+     - With the all-pass path switched off, every operating point of the section failed in gmin
+       stepping, and ngspice's 10 us transient fallback ended before the bias started: f0 read
+       15.8 Hz. The same fallback made the dead operating points of earlier mismatch seeds.
+     - OTA5 and OTA6 run whenever the section runs, the AP buffer keeps a twentieth of its bias
+       when off, and the bias's gate-line pass switches are 10 um wide (Design failures,
+       Operating point lost with the all-pass path off).
+     - Every small-signal row over the 20 seeds at every corner; qsweep over the 32 codes.
