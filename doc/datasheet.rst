@@ -217,7 +217,7 @@ fixed seeds.
      - 2.901
      - uA
    * - Analog supply in power-down
-     - less the logic and the reference
+     - less the logic and the reference, power-down entered 40 us after reset
      - at most 20 nA
      - 1.50
      - 0.51
@@ -467,7 +467,7 @@ fixed seeds.
      -
      - uA
    * - Analog supply in power-down
-     - less the logic and the reference
+     - less the logic and the reference, power-down entered 40 us after reset
      - at most 20 nA
      - 1.46
      -
@@ -917,8 +917,8 @@ Power-down and wake-up
 
 A write with power_down set stops every current that the section takes from the reference: the
 copies of the reference lose their gate line, which is held at vdd, and the DAC unit bias and the
-five buffer biases are held at vss, so the f0 DAC, the Q DAC, every OTA tail and every buffer stop
-with them. The reference diode stays on the iref pin, so the chip's 50 nA keeps flowing into iref at
+five buffer biases are held at vss, so the f0 DAC, the Q DAC and every buffer stop with them, and
+every OTA tail stops as its mirror gate discharges. The reference diode stays on the iref pin, so the chip's 50 nA keeps flowing into iref at
 its running level (about 0.6 V at slow) and the pin needs no recharge at wake-up. LP, BP, HP, NOTCH
 and AP are held at AGND through small switches, which suits a converter shared with other channels,
 and the integrator states x and y are held at AGND too, so a wake-up starts from the state that a
@@ -960,7 +960,10 @@ power-up starts from. The registers keep their codes.
      - 2.901
 
 The analog figure is the supply current less the logic's own supply and the reference, taken over
-0.8 to 0.95 ms of a power-down that starts 40 us after reset. The logic's standard cells leak while
+0.8 to 0.95 ms of a power-down that starts 40 us after reset, before the section has started. A
+power-down entered from the running state draws more at first and exceeds the 20 nA limit, because
+power-down does not hold the gates of the OTA tail mirrors, which discharge through their own
+diodes, so the current falls with time. The logic's standard cells leak while
 they hold the codes, and that leakage is given apart. The wake-up is counted from the write that
 clears power-down until every output is within 30 mV and the supply current within 5% of its value
 3 ms later, and the two-tone function is then read as in the func bench, in the same transient.
@@ -1161,6 +1164,9 @@ Unmet and estimated items
   against the -34 dB asked (mean -32.0 dB, worst -21.9 dB), so a few parts in a thousand may miss
   the -20 dB of the notch row (Design failures, Notch residue short of its target).
 - The wake-up record at slow and Q code 3 (run I): over the 20 seeds the wake-up takes 0.293 to 0.339 ms (limit 3 ms), the two-tone selectivity after it reads 25.0 to 27.9 dB and the analog power-down current 0.26 to 0.83 nA. Seed 90, rerun from the deck of seed 1 with that seed, wakes in 0.320 ms and reads 26.3 dB. Every seed leaves the all-off state. The circuit has changed since the 200-seed record, so seed 90 now draws other devices than it did there.
+- The power-down figures hold for a power-down entered 40 us after reset. Entered from the running
+  state, power-down exceeds the 20 nA limit at first (Power-down and wake-up), and no bench of the
+  project measures that entry yet.
 - The control logic's power is taken from the transistors (the supply bench meters the logic's own
   supply). The flow's own power report was not used.
 

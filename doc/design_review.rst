@@ -379,3 +379,9 @@ found, and the design now carries their fixes or lists what is still unmet.
        when off, and the bias's gate-line pass switches are 10 um wide (Design failures,
        Operating point lost with the all-pass path off).
      - Every small-signal row over the 20 seeds at every corner; qsweep over the 32 codes.
+   * - 37
+     - major
+     - Power-down from the running state exceeds 20 nA at first, since the OTA tail mirror gates
+       are not held. The wake bench enters it before they charge.
+     - Figures stated for entry 40 us after reset.
+     - Datasheet, Power-down and wake-up; pending list.

@@ -183,7 +183,7 @@ on commit 2a1d1c6, not rerun).
 | agnd_rejection_1khz: AGND to the worst output, Q = 1 (reject) | <= -20 dB | -23.8 |  |  |
 | vdd_rejection_1khz: vdd to the worst output, Q = 1 (reject) | <= -35 dB | -44.9 |  |  |
 | vdd_rejection_10khz: vdd to the worst output, Q = 1 (reject) | <= -25 dB | -32.2 |  |  |
-| power_down_supply: analog supply in power-down less logic and reference (wake) | <= 20 nA | 1.46 |  |  |
+| power_down_supply: analog supply in power-down less the logic and the reference, power-down entered 40 us after reset (wake) | <= 20 nA | 1.46 |  |  |
 | wake_up: from the write that clears power-down (wake) | <= 3 ms | 0.147 |  |  |
 | main_after_wake: LP and HP selectivity after a wake-up (wake) | >= 20 dB | 27.2 |  |  |
 | supply_all_pass: all-pass on, code 16, Q = 1 (wake) | <= 3.3 uA | 2.755 |  |  |
@@ -253,7 +253,7 @@ draws than those of earlier runs.
 | agnd_rejection_1khz: AGND to the worst output, Q = 1 (reject) | <= -20 dB | -23.5 | -24.2 | -22.7 |
 | vdd_rejection_1khz: vdd to the worst output, Q = 1 (reject) | <= -35 dB | -47.0 | -47.8 | -45.1 |
 | vdd_rejection_10khz: vdd to the worst output, Q = 1 (reject) | <= -25 dB | -31.6 | -32.4 | -30.4 |
-| power_down_supply: analog supply in power-down less logic and reference (wake) | <= 20 nA | 1.50 | 0.51 | 10.52 |
+| power_down_supply: analog supply in power-down less the logic and the reference, power-down entered 40 us after reset (wake) | <= 20 nA | 1.50 | 0.51 | 10.52 |
 | wake_up: from the write that clears power-down (wake) | <= 3 ms | 0.148 | 0.184 | 0.104 |
 | main_after_wake: LP and HP selectivity after a wake-up (wake) | >= 20 dB | 27.0 | 26.7 | 26.7 |
 | supply_all_pass: all-pass on, code 16, Q = 1 (wake) | <= 3.3 uA | 2.755 | 2.735 | 2.901 |
@@ -291,13 +291,14 @@ limit 20 um) and no short gap beside a wide line (`make rules`).
 
 ### Modes
 
-In power-down (run of the Extracted core table, bench wake) the analog section draws 1.50, 0.51 and
-10.52 nA at tt, slow and fast beyond the logic's own supply and the 50 nA reference, which keeps
-flowing into the iref pin at its running level. The control logic, which holds the codes, leaks 4.2,
-0.3 and 149.3 nA. A write that clears power-down brings every output within 30 mV and the supply
-within 5% of final in 0.148, 0.184 and 0.104 ms, and the two-tone function then reads 27.0, 26.7 and
-26.7 dB in the same transient. With the all-pass on the section draws 2.755, 2.735 and 2.901 uA at
-code 16 and Q = 1.
+In a power-down entered 40 us after reset, before the section has started (run of the Extracted core
+table, bench wake), the analog section draws 1.50, 0.51 and 10.52 nA at tt, slow and fast beyond the
+logic's own supply and the 50 nA reference, which keeps flowing into the iref pin at its running
+level. Entered from the running state it draws more at first, above 20 nA, while the OTA tail mirror
+gates discharge. The control logic, which holds the codes, leaks 4.2, 0.3 and 149.3 nA. A write that
+clears power-down brings every output within 30 mV and the supply within 5% of final in 0.148, 0.184
+and 0.104 ms, and the two-tone function then reads 27.0, 26.7 and 26.7 dB in the same transient.
+With the all-pass on the section draws 2.755, 2.735 and 2.901 uA at code 16 and Q = 1.
 
 The all-pass output was chosen among three formations. NOTCH - BP is an all-pass at Q = 1 only,
 since BP peaks at Q (+8 dB at f0 at Q = 2.5). 2 NOTCH - IN holds at every Q, but it doubles NOTCH's
@@ -382,8 +383,8 @@ kit's KLayout LVS deck, so `make klvs` runs that deck beside it and a 'tool:' ro
 `signoff/pending` says so. A failing item whose key stands in `signoff/pending` (such as
 biquad:spec:ROW) turns the verdict into SIGNOFF OPEN. No such key stands now, and both
 configurations print SIGNOFF PASS; the list still holds the unmet stretch rows, the notch residue's
-rms, the schematic's phase margin, the own rule script and the kit's KLayout LVS deck, under keys of
-the project's own.
+rms, the schematic's phase margin and Q sweep, the power-down entered from the running state, the
+own rule script and the kit's KLayout LVS deck, under keys of the project's own.
 
 The main job, a whole-circuit simulation at the typical corner (two tones into the clocked
 samplers, with the control logic reset and written through wr), is
