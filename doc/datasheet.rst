@@ -918,11 +918,12 @@ Power-down and wake-up
 A write with power_down set stops every current that the section takes from the reference: the
 copies of the reference lose their gate line, which is held at vdd, and the DAC unit bias and the
 five buffer biases are held at vss, so the f0 DAC, the Q DAC and every buffer stop with them, and
-every OTA tail stops as its mirror gate discharges. The reference diode stays on the iref pin, so the chip's 50 nA keeps flowing into iref at
-its running level (about 0.6 V at slow) and the pin needs no recharge at wake-up. LP, BP, HP, NOTCH
-and AP are held at AGND through small switches, which suits a converter shared with other channels,
-and the integrator states x and y are held at AGND too, so a wake-up starts from the state that a
-power-up starts from. The registers keep their codes.
+every OTA tail stops as its mirror gate discharges. The reference diode stays on the iref pin, so
+the chip's 50 nA keeps flowing into iref at its running level (about 0.6 V at slow) and the pin
+needs no recharge at wake-up. LP, BP, HP, NOTCH and AP are held at AGND through small switches,
+which suits a converter shared with other channels, and the integrator states x and y are held at
+AGND too, so a wake-up starts from the state that a power-up starts from. The registers keep their
+codes.
 
 .. list-table:: Power-down and wake-up (bench wake, run A)
    :header-rows: 1
@@ -963,11 +964,11 @@ The analog figure is the supply current less the logic's own supply and the refe
 0.8 to 0.95 ms of a power-down that starts 40 us after reset, before the section has started. A
 power-down entered from the running state draws more at first and exceeds the 20 nA limit, because
 power-down does not hold the gates of the OTA tail mirrors, which discharge through their own
-diodes, so the current falls with time. The logic's standard cells leak while
-they hold the codes, and that leakage is given apart. The wake-up is counted from the write that
-clears power-down until every output is within 30 mV and the supply current within 5% of its value
-3 ms later, and the two-tone function is then read as in the func bench, in the same transient.
-The bench wakes the section with the all-pass on, so its supply figure is the one of that mode.
+diodes, so the current falls with time. The logic's standard cells leak while they hold the codes,
+and that leakage is given apart. The wake-up is counted from the write that clears power-down until
+every output is within 30 mV and the supply current within 5% of its value 3 ms later, and the
+two-tone function is then read as in the func bench, in the same transient. The bench wakes the
+section with the all-pass on, so its supply figure is the one of that mode.
 
 All-pass output
 ~~~~~~~~~~~~~~~
